@@ -1,0 +1,69 @@
+* pa60 idle supply and bias, high and low range
+.include ../circuit/match_in.sp
+.include ../circuit/ce_bias.sp
+.include ../circuit/pa_core.sp
+.include ../circuit/match_out.sp
+.include ../circuit/pa60.sp
+.param vdd=3.0 vlogic=1.2
+
+* supply through the package feed
+vsup sup 0 {vdd}
+lsup sup sup_l 0.5n
+rsup sup_l vcc 0.1
+iref sup iref 100u
+vrange range 0 {vlogic}
+
+* terminated ports, no drive
+rsource rfin 0 50
+rload rfout 0 50
+xdut rfin rfout vcc 0 iref range pa60
+
+* ambient temperature as a voltage
+bambient ambient 0 v=temper
+
+.control
+set num_threads=1
+save v(sup) i(vsup) v(xdut.xcore.vb2) v(xdut.xcore.mid) @r.xdut.xout.rfeed[i] v(xdut.xcore.xce.t) v(xdut.xcore.xcb.t) v(xdut.xcore.xfol.t) v(ambient)
+
+* high range
+tran 0.1n 30n
+let psup = -i(vsup)*v(sup)
+let icoil = -@r.xdut.xout.rfeed[i]
+meas tran pdc_high avg psup from=20n to=30n
+meas tran icore_high avg icoil from=20n to=30n
+meas tran vb2_v avg v(xdut.xcore.vb2) from=20n to=30n
+meas tran vcbe_v avg v(xdut.xcore.mid) from=20n to=30n
+meas tran ambient avg v(ambient) from=20n to=30n
+meas tran rise_ce max v(xdut.xcore.xce.t) from=20n to=30n
+meas tran rise_cb max v(xdut.xcore.xcb.t) from=20n to=30n
+meas tran rise_fol max v(xdut.xcore.xfol.t) from=20n to=30n
+let rise = rise_ce
+if rise_cb > rise
+  let rise = rise_cb
+end
+if rise_fol > rise
+  let rise = rise_fol
+end
+let pdc_high_mw = pdc_high*1e3
+let icore_high_ma = icore_high*1e3
+let tj_max_c = ambient + rise
+print pdc_high_mw
+print icore_high_ma
+print tj_max_c
+set pdc_high_w = "$&pdc_high"
+
+* low range
+alter vrange dc = 0
+tran 0.1n 30n
+let psup = -i(vsup)*v(sup)
+let icoil = -@r.xdut.xout.rfeed[i]
+meas tran pdc_low avg psup from=20n to=30n
+meas tran icore_low avg icoil from=20n to=30n
+let pdc_low_mw = pdc_low*1e3
+let icore_low_ma = icore_low*1e3
+let pdc_ratio = pdc_low/$pdc_high_w
+print pdc_low_mw
+print icore_low_ma
+print pdc_ratio
+.endc
+.end

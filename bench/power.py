@@ -1,0 +1,110 @@
+"""Command bench: 60 GHz power sweep of pa60, and the CB base shift at 2 dB compression."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import power  # noqa: E402
+
+F0 = 60e9
+IREF = 100e-6
+IDLE = 1e-9
+STEP = 1.5e-9
+SETTLE = 0.5e-9
+SMALL = -25.0
+STEPS = 18
+DWELL = 15e-9
+DWELL_IDLE = 3e-9
+
+# first drive of the 1 dB steps; a later entry is tried only if the sweep falls short of compression
+STARTS = (-16.0, -6.0, 4.0)
+
+
+def deck(folder, name, settings, stop):
+    body = (ROOT / "bench" / "power.sp").read_text().split("\n")[1:]
+    body = [line for line in body if not line.startswith(".param vdd=")]
+    text = "\n".join(body)
+    text = text.replace(".include ../circuit/pa60.sp", f'.include "{ROOT}/circuit/pa60.sp"')
+    text = re.sub(r"(?m)^\.param range_level=.*$", ".param " + " ".join(f"{key}={value}" for key, value in settings.items()), text)
+    text = re.sub(r"(?m)^tran .*$", f"tran 0.4p {stop:.4g} 0 0.4p", text)
+    text = text.replace("wrdata power.txt", f"wrdata {name}.txt")
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    path = folder / f"{name}.sp"
+    path.write_text(f"* pa60 power run {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{text}\n")
+    return path
+
+
+def simulate(folder, name, settings, stop):
+    path = deck(folder, name, settings, stop)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        sys.exit(f"power: ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    data = power.read_wrdata(folder / f"{name}.txt")
+    if data["time"][-1] < stop * 0.999:
+        sys.exit(f"power: {name} stopped at {data['time'][-1]:g} s of {stop:g} s")
+    return data
+
+
+def sweep(folder, level, start):
+    settings = {"range_level": level, "f0": F0, "tidle": IDLE, "tstep": STEP, "pfirst": SMALL,
+                "pstart": start, "pstep": 1, "nstep": STEPS, "pdwell": -200}
+    stop = IDLE + (STEPS + 1) * STEP
+    data = simulate(folder, f"sweep{start:+.0f}", settings, stop)
+    windows = [(IDLE + k * STEP + SETTLE, IDLE + (k + 1) * STEP) for k in range(STEPS + 1)]
+    return power.analyse(data, windows, F0, VDD, IREF)
+
+
+def dwell(folder, level, drive):
+    settings = {"range_level": level, "f0": F0, "tidle": DWELL_IDLE, "tstep": STEP, "pfirst": SMALL,
+                "pstart": SMALL, "pstep": 1, "nstep": -1, "pdwell": f"{drive:.4f}"}
+    stop = DWELL_IDLE + DWELL
+    data = simulate(folder, "dwell", settings, stop)
+    idle = power.average(data["time"], data["vb2"], IDLE, DWELL_IDLE)
+    loaded = power.average(data["time"], data["vb2"], stop - 2e-9, stop)
+    late = power.analyse(data, [(stop - 2e-9, stop)], F0, VDD, IREF)[0]
+    return power.vb_shift_mv(idle, loaded), late
+
+
+def main(mode):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    level = os.environ["SIGNOFF_VLOGIC"] if mode == "high" else 0
+
+    for start in STARTS:
+        steps = sweep(folder, level, start)
+        gain = power.gain_ss_db(steps)
+        op1 = power.compression(steps, 1.0)
+        two = power.compression(steps, 2.0)
+        if two is not None:
+            break
+
+    for step in steps:
+        print(f"# {step.pavs_dbm:8.2f} dBm in {step.pout_dbm:8.2f} dBm out {step.gain_db:7.2f} dB "
+              f"{1e3 * step.icc_a:7.2f} mA {step.pae_pct:6.2f} %")
+    print(f"gain_ss_db = {gain:.4f}")
+    if op1 is None:
+        print("# the sweep never reached 1 dB compression", file=sys.stderr)
+        return 0
+    print(f"op1db_dbm = {op1.pout_dbm:.4f}")
+    print(f"pae_op1db_pct = {op1.pae_pct:.4f}")
+    if mode == "low" or two is None:
+        return 0
+
+    shift, late = dwell(folder, level, two.pavs_dbm)
+    print(f"pin_2db_dbm = {two.pavs_dbm:.4f}")
+    print(f"gain_dwell_db = {late.gain_db:.4f}")
+    print(f"vb_shift_mv = {shift:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    VDD = float(os.environ["SIGNOFF_VDD"])
+    sys.exit(main(sys.argv[1]))

@@ -1,0 +1,92 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["pa_core", "ce_bias", "match_in", "match_out"]
+KIT_DEVICES = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+COIL_Q = 10
+COIL_FREQUENCY = 60e9
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk]?)\w*", text.lower())
+    if not match:
+        raise ValueError(f"not a value: {text}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def elements(text):
+    lines = [line.split(";")[0].strip() for line in text.replace("\n+", " ").split("\n")]
+    return [line.split() for line in lines if line and not line.startswith("*") and not line.startswith(".")]
+
+
+def subcircuits(text):
+    return re.findall(r"(?im)^\.subckt\s+(\S+)", text)
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_block_is_one_subcircuit_of_its_name(block):
+    text = (ROOT / "circuit" / f"{block}.sp").read_text()
+    assert subcircuits(text) == [block]
+    assert re.search(r"(?im)^\.ends\b", text)
+    assert not re.search(r"(?im)^\.(include|lib)\b", text)
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_block_holds_kit_devices_coils_and_wire_loads_only(block):
+    for words in elements((ROOT / "circuit" / f"{block}.sp").read_text()):
+        kind = words[0][0].lower()
+        if kind == "x":
+            model = [word for word in words if "=" not in word][-1]
+            assert model.lower() in KIT_DEVICES, f"{block}: {words[0]} is a {model}"
+        elif kind == "c":
+            assert words[0].lower().startswith("cw"), f"{block}: {words[0]} is a plain capacitor but no wire load"
+            assert value(words[3]) <= 20e-15
+        elif kind in "lr":
+            assert block.startswith("match_"), f"{block}: {words[0]} is an ideal {kind}"
+        else:
+            pytest.fail(f"{block}: {words[0]} is neither a kit device nor a coil nor a wire load")
+
+
+@pytest.mark.parametrize("block", ["match_in", "match_out"])
+def test_every_coil_has_the_resistor_for_q_of_ten(block):
+    words = elements((ROOT / "circuit" / f"{block}.sp").read_text())
+    resistors = {tuple(sorted(line[1:3])): value(line[3]) for line in words if line[0][0].lower() == "r"}
+    coils = [line for line in words if line[0][0].lower() == "l"]
+    assert coils
+    for coil in coils:
+        tail = coil[2]
+        series = [r for nodes, r in resistors.items() if tail in nodes]
+        assert len(series) == 1, f"{coil[0]} needs exactly one series resistor at {tail}"
+        expected = 2 * math.pi * COIL_FREQUENCY * value(coil[3]) / COIL_Q
+        assert series[0] == pytest.approx(expected, rel=0.02), coil[0]
+
+
+def test_no_multiplier_on_own_subcircuits():
+    own = {block.lower() for block in BLOCKS} | {"pa60"}
+    for path in (ROOT / "circuit").glob("*.sp"):
+        for words in elements(path.read_text()):
+            if words[0][0].lower() == "x":
+                plain = [word for word in words if "=" not in word]
+                if plain[-1].lower() in own:
+                    assert not any(word.lower().startswith("m=") for word in words), f"{path.name}: {words[0]}"
+
+
+def test_top_connects_the_four_blocks():
+    words = elements((ROOT / "circuit" / "pa60.sp").read_text())
+    used = sorted(line[-1] for line in words)
+    assert used == sorted(BLOCKS)
+    assert re.search(r"(?im)^\.subckt pa60 rfin rfout vcc gnd iref range\s*$", (ROOT / "circuit" / "pa60.sp").read_text())
+
+
+@pytest.mark.parametrize("deck", ["sparam.sp", "dc.sp", "power.sp"])
+def test_benches_feed_the_supply_through_the_package(deck):
+    text = (ROOT / "bench" / deck).read_text()
+    assert re.search(r"(?m)^lsup sup sup_l 0\.5n$", text)
+    assert re.search(r"(?m)^rsup sup_l \S+ 0\.1$", text)
+    assert re.search(r"(?m)^iref sup iref 100u$", text)
+    assert not re.search(r"(?im)^\.temp\b", text)
