@@ -45,9 +45,5 @@ def mu(s):
 
 
 def mu_prime(s):
-    """Edwards-Sinsky stability factor mu' (source side)."""
-    s11, s12, s21, s22, single = _split(s)
-    d = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore", invalid="ignore"):
-        m = (1 - abs(s22) ** 2) / (abs(s11 - np.conj(s22) * d) + abs(s12 * s21))
-    return _out(m, single, "mu'")
+    """Edwards-Sinsky stability factor mu' (source side): mu of the two-port turned round."""
+    return mu(np.asarray(s, dtype=complex)[..., ::-1, ::-1])
