@@ -52,6 +52,15 @@ slow_hot (11.7 %). The idle power row runs ten mismatch samples and reads up to 
 array is one kit instance with `m` and carries one cell's mismatch draw. What is still open is listed in
 `signoff/pending`.
 
+## Output load
+
+The collector load comes from the load-pull sweep in `runs/loadpull/` (tt, slow_hot and fast_hot). Its
+optimum is broad, and the recommended point is 9.4 + j20.6 Ohm at the collector with the feed coil in
+parallel. `match_out` presents 12.2 + j19.5 Ohm at 60 GHz with the 50 Ohm load (an AC run of the block at
+tt). Its extra conductance is the 540 Ohm loading, which is kept because no loss-free two-element match
+held S22 under -8 dB at every corner. The power figures at slow_hot (11.5 dBm, 11.7 %) lie about 0.4 dB
+and 1.4 points under the sweep's best for that reason.
+
 ## Use
 
 | command | what it does |
