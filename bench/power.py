@@ -1,5 +1,3 @@
-"""Command bench: 60 GHz power sweep of pa60, and the CB base shift at 2 dB compression."""
-
 import os
 import re
 import subprocess
@@ -54,32 +52,33 @@ def simulate(folder, name, settings, stop):
     return data
 
 
-def sweep(folder, level, start):
+def sweep(folder, level, start, vdd):
     settings = {"range_level": level, "f0": F0, "tidle": IDLE, "tstep": STEP, "pfirst": SMALL,
                 "pstart": start, "pstep": 1, "nstep": STEPS, "pdwell": -200}
     stop = IDLE + (STEPS + 1) * STEP
     data = simulate(folder, f"sweep{start:+.0f}", settings, stop)
     windows = [(IDLE + k * STEP + SETTLE, IDLE + (k + 1) * STEP) for k in range(STEPS + 1)]
-    return power.analyse(data, windows, F0, VDD, IREF)
+    return power.analyse(data, windows, F0, vdd, IREF)
 
 
-def dwell(folder, level, drive):
+def dwell(folder, level, drive, vdd):
     settings = {"range_level": level, "f0": F0, "tidle": DWELL_IDLE, "tstep": STEP, "pfirst": SMALL,
                 "pstart": SMALL, "pstep": 1, "nstep": -1, "pdwell": f"{drive:.4f}"}
     stop = DWELL_IDLE + DWELL
     data = simulate(folder, "dwell", settings, stop)
     idle = power.average(data["time"], data["vb2"], IDLE, DWELL_IDLE)
     loaded = power.average(data["time"], data["vb2"], stop - 2e-9, stop)
-    late = power.analyse(data, [(stop - 2e-9, stop)], F0, VDD, IREF)[0]
+    late = power.analyse(data, [(stop - 2e-9, stop)], F0, vdd, IREF)[0]
     return power.vb_shift_mv(idle, loaded), late
 
 
 def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     level = os.environ["SIGNOFF_VLOGIC"] if mode == "high" else 0
 
     for start in STARTS:
-        steps = sweep(folder, level, start)
+        steps = sweep(folder, level, start, vdd)
         gain = power.gain_ss_db(steps)
         op1 = power.compression(steps, 1.0)
         two = power.compression(steps, 2.0)
@@ -98,7 +97,7 @@ def main(mode):
     if mode == "low" or two is None:
         return 0
 
-    shift, late = dwell(folder, level, two.pavs_dbm)
+    shift, late = dwell(folder, level, two.pavs_dbm, vdd)
     print(f"pin_2db_dbm = {two.pavs_dbm:.4f}")
     print(f"gain_dwell_db = {late.gain_db:.4f}")
     print(f"vb_shift_mv = {shift:.4f}")
@@ -106,5 +105,4 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    VDD = float(os.environ["SIGNOFF_VDD"])
     sys.exit(main(sys.argv[1]))

@@ -13,7 +13,7 @@ xrbot tap dio gnd rppd w=2e-6 l=12.3e-6      ; 1.6 kOhm, CB emitter near 0.8 V, 
 xdio1 dio dio dmid gnd npn13G2 Nx=1          ; two diode cells track the follower and CB vbe
 xdio2 dmid dmid gnd gnd npn13G2 Nx=1
 xfol vcc tap vb2 gnd npn13G2 Nx=1 m=16       ; 0.27 mA a cell, vce under 1.5 V at 3.15 V
-xrpd vb2 gnd gnd rppd w=4e-6 l=5.85e-6       ; 390 Ohm, 4.3 mA pull-down, above the worst reverse base current
+xrpd vb2 gnd gnd rppd w=4e-6 l=5.85e-6       ; 400 Ohm, 4.2 mA pull-down, above the worst reverse base current
 
 * decoupling
 xcvb2a vb2 gnd cap_cmim w=22.4e-6 l=22.4e-6  ; four 0.75 pF units, one beside each CB group

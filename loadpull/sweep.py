@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Load-pull sweep of the pa60 collector load at 60 GHz, one ngspice transient a load point."""
 
 import argparse
 import csv

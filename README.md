@@ -6,7 +6,7 @@ RANGE pin selects the high range for full link distance or a low-bias range that
 on short links.
 
 The base of the common-base (CB) device is held by an emitter follower of 16 cells, fed from an rppd
-divider whose lower leg holds two diode cells, with cap_cmim at the base node VB2 and a 4.3 mA pull-down.
+divider whose lower leg holds two diode cells, with cap_cmim at the base node VB2 and a 4.2 mA pull-down.
 The node absorbs the reverse base current of weak avalanche, so the CB device swings past BVceo toward
 BVcbo while its base moves by a few millivolts.
 
