@@ -18,14 +18,14 @@ xnhelp vcc top line gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=6.7e-12 ad=3.8e-12 ps
 xrbleed line gnd gnd rppd w=0.5u l=38.6u  ; 20 kohm, keeps the helper on in the low range
 
 * collector level shift
-* the shift copies the helper's vgs, so the reference collectors sit near the core's 0.65 v
+* the shift copies the helper's vgs, so the reference collectors sit within 0.2 v of the core's ce collector
 * and self-heat like the core cells
 xnshift top top shift gnd sg13_hv_nmos w=20u l=0.45u ng=4 m=5 as=6.7e-12 ad=3.8e-12 ps=37.42e-6 pd=21.52e-6  ; helper's density at 1 ma
 xrshift shift coll gnd rppd w=1u l=0.7u  ; 250 ohm
 
 * reference cells
 xqref coll base_ref gnd gnd npn13G2 Nx=1  ; one cell at 1 ma, the core's density
-xrref line base_ref gnd rppd w=0.5u l=5.74u  ; 3.09 kohm, 30 times ballast plus coil
+xrref line base_ref gnd rppd w=0.5u l=5.74u  ; 3.09 kohm, about 30 times ballast plus base coil
 xqlow coll base_low gnd gnd npn13G2 Nx=1  ; shares the 1 ma in the low range, 0.5 ma per cell
 xrlow line base_low gnd rppd w=0.5u l=5.74u  ; same as xrref
 

@@ -22,9 +22,9 @@ vleg vcc vcc_leg 0
 iref vcc_leg iref 100u
 xbias feed vcc_leg 0 iref range ce_bias
 cfeed feed 0 2p
-rcoil feed base 3
+rcoil feed base 0.9
 xcore col base 0 0 npn13G2 Nx=1 m=30
-vcol col 0 0.65
+vcol col 0 0.8
 .ends bench_leg
 
 vhigh range_high 0 pwl(0 0 2n {vlogic})
