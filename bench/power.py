@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -77,7 +79,15 @@ def dwell(folder, level, drive, vdd):
     idle = power.average(data["time"], data["vb2"], IDLE, DWELL_IDLE)
     loaded = power.average(data["time"], data["vb2"], stop - 2e-9, stop)
     late = power.analyse(data, [(stop - 2e-9, stop)], F0, vdd, IREF)[0]
-    return power.vb_shift_mv(idle, loaded), late
+    return power.vb_shift_mv(idle, loaded), late, vcb_peak(data, stop - 2e-9, stop)
+
+
+# the CB device's collector-base peak, against the kit model's vbc_max of 5.1 V
+def vcb_peak(data, start, stop):
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    if not inside.any():
+        raise ValueError(f"no sample from {start:g} to {stop:g} s")
+    return float(np.max(data["coll"][inside] - data["vb2"][inside]))
 
 
 def main(mode):
@@ -105,10 +115,11 @@ def main(mode):
     if mode == "low" or two is None:
         return 0
 
-    shift, late = dwell(folder, level, two.pavs_dbm, vdd)
+    shift, late, peak = dwell(folder, level, two.pavs_dbm, vdd)
     print(f"pin_2db_dbm = {two.pavs_dbm:.4f}")
     print(f"gain_dwell_db = {late.gain_db:.4f}")
     print(f"vb_shift_mv = {shift:.4f}")
+    print(f"vcb_peak_v = {peak:.4f}")
     return 0
 
 

@@ -103,3 +103,30 @@ Device names lost in the extracted core
 The extracted netlist renumbers the npn13G2 instances (x37 and on), so the dc testbench's probes of
 named thermal nodes failed once the core had its layout. The testbench now saves every node, and its post
 takes the hottest thermal node, whatever its name.
+
+Model fitted at half the input amplitude
+----------------------------------------
+
+The first fit took the model's input amplitude as half the amplitude of the available power, where a
+matched 50 Ohm input sees half the EMF, which is the amplitude itself. The fit then read Vsat at half its
+value, and the model compressed 6 dB early: 2.1 dB of gain error at tt and a Psat of 11.6 dBm. The fit
+now uses the amplitude of the available power, and a test drives the compiled model at +5 dBm and holds
+its gain to the fitted curve within 0.05 dB.
+
+Supply line through the idle point overstating PAE
+--------------------------------------------------
+
+The transistors' supply current rises slowly up to 1 dB compression and fast beyond it (38 mA idle,
+45 mA at 1 dB compression and 86 mA at +8 dBm available at tt). A least-squares line over the whole sweep,
+moved to pass the smallest step, drew 54 mA where the transistors drew 67 mA at their peak PAE, and the
+model read 21.3 % peak PAE at tt against the transistors' 19.0 %. Iq is now the smallest step's current
+and kdc the slope from 1 dB compression on, and the model reads 20.7 %. The rest of the gap is the linear
+form of the supply current.
+
+Feed-coil fault not caught by the model's gain
+----------------------------------------------
+
+The collector feed coil's resistor written for Q = 1 (15.2 Ohm) was planned to take about 7 dB of gain,
+below the 8 dB of the specification at slow_hot. On the extracted core it takes 6.1 dB, and the model's
+gain at slow_hot reads 8.49 dB, so model_gain still passes and the fault is not caught. The design keeps
+its gain margin, and the fault stands in the pending list as a missed case.

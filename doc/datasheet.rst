@@ -1,0 +1,228 @@
+pa60 datasheet
+==============
+
+60 GHz power amplifier hard macro, IHP SG13G2
+
+Description
+-----------
+
+pa60 drives a 50 Ohm load from 57 to 66 GHz for a short-range backhaul radio. It is a single-stage
+npn13G2 cascode of 30 common-emitter (CE) and 30 common-base (CB) cells with lumped L-C matches at both
+ports, a current-mirror bias for the CE base and an emitter-follower driver for the CB base. The RANGE
+pin selects the high range for full link distance or a low range that cuts the core current by half.
+
+The CB base node (VB2) is held by a 16-cell emitter follower fed from an rppd divider, with one 100 fF
+cap_cmim unit at each CB cell. The node is stiff enough to absorb the reverse base current of weak
+avalanche, so the CB device can swing past BVceo while VB2 moves by a few millivolts (see the VB2 shift
+curve).
+
+::
+
+                  VCC ──┬──────────────────────────────┬──────────────── VCC
+                        │ rppd divider, 2 diode cells   │ feed coil, 345 Ohm loading
+                        │ 16-cell follower              │ damped cap_cmim decoupling
+  RFIN ── match_in ── CE base ── CE x30 ── CB x30 ── collector ── match_out ── RFOUT
+               │ feed      │ 100 fF cap_cmim at each CB base │
+               │           └──────── pa_core (drawn) ────────┘
+  IREF ── ce_bias (NMOS copy, x20 pre-mirror, two 1 mA reference cells, NMOS range switch)
+  RANGE ──┘
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 60
+
+   * - Port
+     - Type
+     - Function
+   * - RFIN
+     - input
+     - 50 Ohm RF input, DC-blocked inside the macro
+   * - RFOUT
+     - output
+     - 50 Ohm RF output, DC-blocked inside the macro
+   * - VCC
+     - supply
+     - 2.85 to 3.15 V
+   * - GND
+     - ground
+     - common RF and DC ground
+   * - IREF
+     - input
+     - 100 uA reference current, sunk into the macro from a source at VCC
+   * - RANGE
+     - input
+     - high range above 1.08 V (up to 3.3 V), low range below 0.3 V; a 40 kOhm pull-down holds an open
+       pin in the low range
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply VCC
+     - 2.85
+     - 3.0
+     - 3.15
+     - V
+   * - ambient temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - frequency
+     - 57
+     - 60
+     - 66
+     - GHz
+   * - source and load impedance
+     -
+     - 50
+     -
+     - Ohm
+   * - reference current IREF
+     -
+     - 100
+     -
+     - uA
+
+The five corners of the electrical table combine these conditions with the kit's process corners:
+tt (3.0 V, 27 C), slow_hot (ss, passives and HBT wcs, 2.85 V, 85 C), slow_cold (the same at -20 C),
+fast_hot (ff, passives and HBT bcs, 3.15 V, 85 C) and fast_cold (the same at -20 C). The supply feed of
+every testbench is 0.5 nH with 0.1 Ohm.
+
+Limits the design relies on
+---------------------------
+
+pa60 keeps its devices inside the ranges of the kit's npn13G2 model. The model states a collector-base
+limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of -40 to 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Quantity
+     - Value
+     - Run (extracted core unless named)
+   * - CB collector-base peak at 2 dB compression
+     - 3.48 V
+     - ``power_high`` testbench (``vcb_peak_v``), fast corners at 3.15 V; 2.99 V at tt
+   * - CB collector-base peak at +8 dBm available
+     - 4.06 V
+     - ``model`` testbench transistor sweep (``vcb_peak_deep_v``), fast_hot; 3.53 V at tt
+   * - CE collector-emitter voltage at idle
+     - 0.79 V
+     - ``dc`` testbench at tt
+   * - hottest junction at idle, tt
+     - 52 C
+     - ``dc`` testbench at tt
+   * - hottest CB junction at 2 dB compression, fast_hot, 3.15 V
+     - 126.9 C
+     - ``make thermal`` (``runs/thermal/``), schematic core with each cell heated by its neighbours
+
+The last figure lies past the model's 125 C, so pa60 must not be held at 2 dB compression at 85 C
+ambient and 3.15 V with fast devices. This case is open in the pending list. The transistors were
+swept to +8 dBm available at every corner without a simulation failure, but no damage limit of the
+input is claimed.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed below over the five corners. Figures come from one
+``signoff run signoff/pa60.toml`` on the extracted core (capacitance only) with the matches and the CE
+bias as schematic blocks, except those of the model rows, which come from the Verilog-A model fitted to
+that run's own transistor sweeps. The mu rows also run at 2.85, 3.0 and 3.15 V at every corner, and Typ
+is the value at 3.0 V. The VB2 shift runs at 85 C and 3.15 V at every corner. Rows with samples run ten
+fixed-seed mismatch samples at tt, and Typ is their mean. Stretch rows are printed and gate nothing.
+signoff's own table labels these rows as met "on the schematic"; its netlist of every run names
+pa_core as extracted by Magic.
+
+.. include:: datasheet_table.rst
+
+PAE at OP1dB is missed at slow_hot and slow_cold. The drawn core's collector capacitance, resonated by
+the Q = 10 feed coil, needs 345 Ohm of collector loading to hold S22 across the band, and the stage is
+current-limited at OP1dB. The three attempts are recorded in the design failures. The model's peak PAE
+reads above the transistors' own, 20.7 % against 19.0 % at tt, because the supply current of the
+transistors rises faster than a line in deep compression (see the model section). The low range has no
+row for the supply current, and its figures appear in the curves.
+
+Typical curves
+--------------
+
+All curves come from the extracted core, at the corners of the electrical table.
+
+.. figure:: datasheet/sparam.png
+
+   S21, S11 and S22 of the high range at tt, slow_hot and fast_cold (``sparam`` testbench).
+
+.. figure:: datasheet/power.png
+
+   Output power, transducer gain and PAE at 60 GHz against available input power, both ranges. Points
+   are the transistors (``model`` testbench sweep to +8 dBm), dashed lines the fitted model, which is
+   swept on to +20 dBm.
+
+.. figure:: datasheet/mu.png
+
+   mu from 1 to 300 GHz, both ranges (``sparam_wide`` testbench of ``records/datasheet.toml``). Its
+   least value is 1.011 at fast_cold.
+
+.. figure:: datasheet/vb2.png
+
+   DC shift of VB2 from idle against available input power, high range (``model`` testbench sweep).
+
+.. figure:: pa_core_layout.png
+
+   The drawn core, 198.4 by 50 um.
+
+Behavioural model
+-----------------
+
+``model/pa60.va`` is a Verilog-A model for system simulation, compiled by OpenVAF (``make osdi`` writes
+``build/pa60.osdi``). Its input is 50 Ohm to GND, and a mean-square detector with a 200 ps time constant
+gives the input amplitude A. The output is a Norton source behind 50 Ohm whose voltage into a matched
+load is G vin / (1 + (G A / Vsat)^(2p))^(1/(2p)), the Rapp AM-AM curve on the envelope. VCC draws
+Iq + kdc A_out, where A_out is the output amplitude. RANGE above 0.6 V (half the 1.2 V logic level)
+selects the high-range set.
+
+.. code-block:: spice
+
+   .model pa60m pa60 g_high=7.747 vsat_high=2.372 p_high=1.132 iq_high=38.19e-3 kdc_high=15.84e-3
+   + g_low=5.746 vsat_low=3.179 p_low=0.804 iq_low=22.84e-3 kdc_low=21.60e-3
+   ndut rfin rfout vcc gnd range pa60m
+
+Load the file in ngspice with ``pre_osdi build/pa60.osdi`` or ``osdi`` in ``.spiceinit``. The
+defaults of the file are the tt set. The ``model`` testbench fits G, Vsat and p at each corner to one
+stepped transistor sweep a range (-25 dBm, then -16 to +8 dBm in 1.5 dB steps) by the least largest
+gain error up to 1 dB compression, with the steps beyond it weighted by their rms error. Iq is the
+current of the smallest step, with the 100 uA reference current, and kdc the least-squares slope from
+1 dB compression on. It then runs the model through the same source and load and writes the set to
+``fit.params`` in its run folder.
+
+.. include:: model_table.rst
+
+The largest gain difference up to 1 dB compression is 0.43 dB, in the low range at fast_cold, and
+0.08 dB or less in the high range. The low range's gain falls slowly from small signal and recovers a
+little before it compresses, because the voltage-fed CE bias lets the core current rise with drive, and
+a Rapp curve cannot follow that. The model has no AM-PM, no frequency response and no port mismatch:
+it stands for the transistors at 60 GHz into 50 Ohm.
+
+Verification
+------------
+
+The project's sign-off is ``signoff run`` on ``signoff/pa60.toml`` (every row of the specification, on
+the extracted core) and ``signoff/pa_core.toml`` (DRC, LVS and one row on the core alone). Only its last
+line SIGNOFF PASS is signed off. The rows and parts still open are listed in ``signoff/pending``. The
+macro has no logic, so no logic testbench, flow or logic fault applies. The planted faults are the VB2
+decoupling left out of the core (caught by ``mu_high``), one decoupling unit's ground tie left open in
+the drawing (caught by LVS) and the collector feed coil's resistor written for Q = 1. The last one
+leaves 8.49 dB of model gain at slow_hot, above the 8 dB row that should catch it, and stands in the
+pending list as a missed fault.

@@ -12,7 +12,7 @@ BVcbo while its base moves by a few millivolts.
 
 ```
                 VCC ──┬──────────────────────────────┬──────────────── VCC
-                      │ rppd divider, 2 diode cells   │ feed coil, 270 Ohm loading
+                      │ rppd divider, 2 diode cells   │ feed coil, 345 Ohm loading
                       │ 16-cell follower              │ damped cap_cmim decoupling
 RFIN ── match_in ── CE base ── CE x30 ── CB x30 ── collector ── match_out ── RFOUT
              │ feed      │ 100 fF cap_cmim at each CB base │
@@ -27,7 +27,8 @@ Worst figure over the five corners (tt, slow_hot, slow_cold, fast_hot, fast_cold
 signoff/pa60.toml`, the run that CI makes. The core is the drawn and extracted `pa_core` (capacitance only), and the
 matches and the CE bias are schematic blocks with the kit's models. The stability rows also run at 2.85,
 3.0 and 3.15 V at every corner, the VB2 shift at 85 C and 3.15 V, and the DC rows take ten mismatch
-samples at tt. No figure comes from the model yet.
+samples at tt. The model rows come from the Verilog-A model, fitted at each corner to that run's own
+transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and max of every row.
 
 | figure | bench | worst | where | tt | limit |
 |---|---|---|---|---|---|
@@ -48,6 +49,16 @@ samples at tt. No figure comes from the model yet.
 | low-range over high-range DC power | dc | 0.625 | tt, sample 3 | | at most 0.65 |
 | core current, high range | dc | 27.7 to 34.8 mA | tt, ten samples | | 24 to 38 mA |
 | core current, low range | dc | 14.2 to 17.1 mA | tt, ten samples | | 12 to 19 mA |
+| model against transistors, 60 GHz gain up to 1 dB compression | model | 0.43 dB | fast_cold, low range | 0.09 dB | at most 0.5 dB |
+| model small-signal gain, high range | model | 14.6 dB | slow_hot | 17.8 dB | at least 8 dB |
+| Psat, model (stretch) | model | | | 17.6 dBm | at least 14 dBm |
+| peak PAE, model (stretch) | model | | | 20.7 % | at least 20 % |
+
+The model's peak PAE reads above the transistors' own (19.0 % at tt over the sweep to +8 dBm), because
+its supply current is a line in the output amplitude and the transistors' current rises faster in deep
+compression. The collector feed coil's resistor written for Q = 1, a planted fault, leaves 8.49 dB of
+model gain at slow_hot and is not caught by the 8 dB row, so it stands in `signoff/pending`. The macro
+has no logic, so no logic testbench, flow or logic fault applies.
 
 PAE at OP1dB misses at slow_hot and slow_cold (9.35 %). The drawn core carries more collector
 capacitance than the first cut's estimates, and the 345 Ohm of collector loading that holds S22 across
@@ -87,7 +98,8 @@ base. Most of what is left sits in the kit cells, the collector via stacks and t
 
 | command | what it does |
 |---|---|
-| `make` | draws the core and runs every testbench at tt, printing the figures with their rows |
+| `make` | compiles the model, draws the core and runs every testbench at tt, printing the figures with their rows |
+| `make osdi` | compiles `model/pa60.va` with OpenVAF into `build/pa60.osdi` |
 | `make check` | runs the measurement and netlist tests, then `signoff run` on each configuration in `signoff/` |
 | `make loadpull` | records the load-pull sweep of the cascode over a lumped Q = 10 tuner in `runs/loadpull/` |
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
@@ -96,9 +108,11 @@ base. Most of what is left sits in the kit cells, the collector via stacks and t
 | `make mismatch` | records OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot in `runs/mismatch/` |
 | `make crossings` | records the shortest testbenches at the crossings of the specification's ranges in `runs/crossings/` |
 | `make thermal` | records the current share of the cascode cells with each cell heated by its neighbours in `runs/thermal/` |
+| `make datasheet` | after `make check`, draws the datasheet's curves into `doc/datasheet/` and writes its generated tables |
+| `make touchstone` | writes S-parameters of both ranges at tt to `build/touchstone/` for users |
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45,
-the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest
+OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest
 (`.ci/run` installs the Python packages). The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -120,12 +134,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | core (drawn) | `circuit/pa_core.sp` | CE and CB arrays of 30 npn13G2 cells, one instance a cell, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
 | CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 100 Ohm ballast; the reference loop is brought out as two ports |
 | input match | `circuit/match_in.sp` | shunt coil at the pad, series cap_cmim, shunt coil to the RF-grounded bias feed |
-| output match | `circuit/match_out.sp` | collector feed coil, 270 Ohm loading, series cap_cmim, shunt coil and 1.5 kOhm at the pad, damped supply decoupling |
+| output match | `circuit/match_out.sp` | collector feed coil, 345 Ohm loading, series cap_cmim, shunt coil and 1.5 kOhm at the pad, damped supply decoupling |
 | top | `circuit/pa60.sp` | connects the blocks, joins the bias loop, and holds the core's ground return (`wire_scale`) |
+| model | `model/pa60.va` | Verilog-A model for system simulation: Rapp AM-AM on a mean-square envelope, supply current Iq + kdc A_out, one parameter set a range |
 
 Each coil is an inductor in series with the resistor that gives Q = 10 at 60 GHz, and stays outside the
 drawn core. The testbenches feed VCC through 0.5 nH and 0.1 Ohm, RFIN from an EMF behind 50 Ohm, and load
 RFOUT with 50 Ohm. The power testbenches step the available power from -25 dBm past 2 dB compression in
-one transient, and `power_high` adds a 15 ns dwell at 2 dB compression for the VB2 shift. Design failures
+one transient, and `power_high` adds a 15 ns dwell at 2 dB compression for the VB2 shift. The `model`
+testbench sweeps each range on the transistors from -25 dBm and then -16 to +8 dBm in 1.5 dB steps, fits
+G, Vsat, p, Iq and kdc, writes them to `fit.params` in its run folder, and runs the model through the
+same source and load on into deep saturation. Design failures
 met on the way are in `doc/failures.rst`, and the design review's cases with their tests in
 `doc/design_review.rst`.
