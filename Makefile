@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparam power_high power_low dc bias_loop wiring model
 
-.PHONY: all osdi typical check test signoff loadpull cpu margins mismatch crossings thermal datasheet touchstone
+.PHONY: all osdi typical check test signoff release loadpull cpu margins mismatch crossings thermal datasheet touchstone
 
 all: osdi gds typical
 
@@ -24,6 +24,15 @@ test:
 
 signoff: osdi
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# the release bars on each configuration, with each verdict kept in runs/release/
+release: osdi gds
+	@mkdir -p runs/release
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config --release > runs/release/$$name.log 2>&1; echo "exit status $$?" >> runs/release/$$name.log; \
+	  tail -2 runs/release/$$name.log; \
+	done
 
 .PHONY: gds layout-png
 

@@ -224,5 +224,9 @@ line SIGNOFF PASS is signed off. The rows and parts still open are listed in ``s
 macro has no logic, so no logic testbench, flow or logic fault applies. The planted faults are the VB2
 decoupling left out of the core (caught by ``mu_high``), one decoupling unit's ground tie left open in
 the drawing (caught by LVS) and the collector feed coil's resistor written for Q = 1. The last one
-leaves 8.49 dB of model gain at slow_hot, above the 8 dB row that should catch it, and stands in the
+leaves 8.51 dB of model gain at slow_hot, above the 8 dB row that should catch it, and stands in the
 pending list as a missed fault.
+
+``make release`` runs ``signoff run --release`` on each configuration and keeps the logs in
+``runs/release/``. pa_core reads SIGNOFF PASS. pa60 reads SIGNOFF FAIL, on PAE at OP1dB and on the
+feed-coil fault, which are the two open items of the pending list that a release would need cleared.

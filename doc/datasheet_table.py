@@ -10,8 +10,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-HEADINGS = ["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Where"]
-WIDTHS = "36 8 8 8 14 6 20"
+HEADINGS = ["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Where", "Testbench and netlist"]
+WIDTHS = "30 7 7 7 12 5 18 14"
+
+# what each testbench simulates in the signoff run
+NETLISTS = {
+    "sparam": "extracted core",
+    "power_high": "extracted core",
+    "power_low": "extracted core",
+    "dc": "extracted core",
+    "bias_loop": "extracted core",
+    "wiring": "schematic core with the wiring table",
+    "model": "model fitted to the extracted core",
+}
 DASH = "\\-"
 COUNTS = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten",
           "eleven", "twelve"]
@@ -123,7 +134,7 @@ def place(measured, least, greatest):
 def cells(spec, measured):
     unit = spec.get("unit", "")
     if not measured:
-        return [spec["about"], DASH, DASH, DASH, limit(spec), unit, "not measured"]
+        return [spec["about"], DASH, DASH, DASH, limit(spec), unit, "not measured", source(spec)]
 
     for where, (_, given) in measured.items():
         if given != unit:
@@ -140,7 +151,14 @@ def cells(spec, measured):
     elif at_tt:
         typical = number(sum(measured[where][0] for where in at_tt) / len(at_tt))
     return [spec["about"], number(measured[least][0]), typical, number(measured[greatest][0]),
-            limit(spec), unit, place(measured, least, greatest)]
+            limit(spec), unit, place(measured, least, greatest), source(spec)]
+
+
+def source(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench not in NETLISTS:
+        raise ValueError(f"{spec['name']}: no netlist is known for testbench {bench}")
+    return f"{bench}, {NETLISTS[bench]}"
 
 
 def escape(text):

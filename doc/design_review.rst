@@ -85,7 +85,7 @@ each case, the fix and the test or run that covers it. "State" says what the pro
        coil's resistor written for Q = 1 (caught by the model's 60 GHz gain).
      - the faults check of ``signoff run``
      - the VB2 decoupling fault is caught by ``mu_high`` on the extracted core. The feed-coil fault takes
-       6.1 dB at slow_hot and leaves 8.49 dB of model gain, so ``model_gain`` does not catch it; it stands
+       6.1 dB at slow_hot and leaves 8.51 dB of model gain, so ``model_gain`` does not catch it; it stands
        in the pending list as a missed case
    * - R9
      - Q = 10 coils lose 1.0 to 1.4 dB at the collector and 2.2 to 3.2 dB at the input, so S21 at

@@ -128,5 +128,13 @@ Feed-coil fault not caught by the model's gain
 
 The collector feed coil's resistor written for Q = 1 (15.2 Ohm) was planned to take about 7 dB of gain,
 below the 8 dB of the specification at slow_hot. On the extracted core it takes 6.1 dB, and the model's
-gain at slow_hot reads 8.49 dB, so model_gain still passes and the fault is not caught. The design keeps
+gain at slow_hot reads 8.51 dB, so model_gain still passes and the fault is not caught. The design keeps
 its gain margin, and the fault stands in the pending list as a missed case.
+
+Two fault builds drawing the core at once
+-----------------------------------------
+
+Both circuit faults first rebuilt the GDS, and signoff builds faults side by side. The kit's PCell
+library writes and removes one fixed file in /tmp (``via_stack_code_pre.py``), so the second KLayout run
+failed and the feed-coil fault's build was refused. The feed-coil patch leaves the drawn core alone, and
+its build now only compiles the model.

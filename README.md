@@ -54,17 +54,18 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 | Psat, model (stretch) | model | | | 17.6 dBm | at least 14 dBm |
 | peak PAE, model (stretch) | model | | | 20.7 % | at least 20 % |
 
-The model's peak PAE reads above the transistors' own (19.0 % at tt over the sweep to +8 dBm), because
-its supply current is a line in the output amplitude and the transistors' current rises faster in deep
-compression. The collector feed coil's resistor written for Q = 1, a planted fault, leaves 8.49 dB of
-model gain at slow_hot and is not caught by the 8 dB row, so it stands in `signoff/pending`. The macro
-has no logic, so no logic testbench, flow or logic fault applies.
-
 PAE at OP1dB misses at slow_hot and slow_cold (9.35 %). The drawn core carries more collector
 capacitance than the first cut's estimates, and the 345 Ohm of collector loading that holds S22 across
 the band at every corner leaves the stage current-limited at OP1dB. The row is open in
 `signoff/pending` with its attempts in `doc/failures.rst`. The low-range OP1dB reads high at the fast
 corners, because the voltage-fed CE bias lets the core current rise with drive before the gain falls.
+
+The model's peak PAE reads above the transistors' own (19.0 % at tt over the sweep to +8 dBm), because
+its supply current is a line in the output amplitude and the transistors' current rises faster in deep
+compression. The collector feed coil's resistor written for Q = 1, a planted fault, leaves 8.51 dB of
+model gain at slow_hot and is not caught by the 8 dB row, so it stands in `signoff/pending`. The macro
+has no logic, so no logic testbench, flow or logic fault applies. `make release` (`runs/release/`) reads SIGNOFF PASS for
+pa_core and SIGNOFF FAIL for pa60, on PAE at OP1dB and the feed-coil fault.
 
 The dc testbench at tt (`signoff sim signoff/pa60.toml dc --corner tt`, extracted core) reads VB2 at
 1.65 V, the CB emitter at 0.79 V and the hottest junction at 52 C. The load-pull sweep of the first cut,
@@ -101,6 +102,7 @@ base. Most of what is left sits in the kit cells, the collector via stacks and t
 | `make` | compiles the model, draws the core and runs every testbench at tt, printing the figures with their rows |
 | `make osdi` | compiles `model/pa60.va` with OpenVAF into `build/pa60.osdi` |
 | `make check` | runs the measurement and netlist tests, then `signoff run` on each configuration in `signoff/` |
+| `make release` | runs `signoff run --release` on each configuration and keeps each verdict in `runs/release/` |
 | `make loadpull` | records the load-pull sweep of the cascode over a lumped Q = 10 tuner in `runs/loadpull/` |
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |

@@ -8,9 +8,11 @@
 | `crossings/` | `make crossings` | sparam, dc and bias_loop at fast_hot with 2.85 V, slow_cold with 3.15 V, and the passives' corners against the transistors' |
 | `thermal/` | `make thermal` | the current share of the CB and CE cells with each cell heated by its neighbours, see its README |
 | `mismatch/` | `make mismatch` | OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot |
+| `release/` | `make release` | the log and verdict of `signoff run --release` on each configuration |
 
 Each record target also keeps signoff's log with its exit status (`sim.log`). The crossings miss one
 row: S22 reads -7.15 dB with the passives at wcs and the transistors at ff, and this case is open in
 `signoff/pending`. At twice the wiring estimates mu reads 0.999 near 258 GHz at fast_cold, above the
-specification's 120 GHz band. The whole of `.ci/run` on the extracted core took 623 to 825 s of wall time
-on this 8-core machine from a clean clone, while other recorded runs shared the cores.
+specification's 120 GHz band. With the model testbench and its fault, the whole of `.ci/run` took 1093 s of
+wall time on this 8-core machine from a clean clone (91 CPU minutes). The model testbench takes 167 CPU-s
+at tt and up to about 6 minutes at fast_hot, where the low-range sweep runs slowest.
