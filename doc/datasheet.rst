@@ -143,8 +143,8 @@ bias as schematic blocks, except those of the model rows, which come from the Ve
 that run's own transistor sweeps. The mu rows also run at 2.85, 3.0 and 3.15 V at every corner, and Typ
 is the value at 3.0 V. The VB2 shift runs at 85 C and 3.15 V at every corner. Rows with samples run ten
 fixed-seed mismatch samples at tt, and Typ is their mean. Stretch rows are printed and gate nothing.
-signoff's own table labels these rows as met "on the schematic"; its netlist of every run names
-pa_core as extracted by Magic.
+signoff's own table labels these rows as met "on the schematic", although the netlist of every run
+names pa_core as extracted by Magic.
 
 .. include:: datasheet_table.rst
 
@@ -152,8 +152,7 @@ PAE at OP1dB is missed at slow_hot and slow_cold. The drawn core's collector cap
 the Q = 10 feed coil, needs 345 Ohm of collector loading to hold S22 across the band, and the stage is
 current-limited at OP1dB. The three attempts are recorded in the design failures. The model's peak PAE
 reads above the transistors' own, 20.7 % against 19.0 % at tt, because the supply current of the
-transistors rises faster than a line in deep compression (see the model section). The low range has no
-row for the supply current, and its figures appear in the curves.
+transistors rises faster than a line in deep compression (see the model section).
 
 Typical curves
 --------------
