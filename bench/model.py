@@ -2,7 +2,6 @@ import importlib.util
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -79,18 +78,7 @@ def model_deck(folder, rng, level, card):
 
 
 def model_sweep(folder, rng, level, card, vdd):
-    path = model_deck(folder, rng, level, card)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"model_{rng}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|unknown model|could not find", line)]
-    if done.returncode or bad:
-        sys.exit(f"model: ngspice failed on the model, {rng} range: {(bad or ['exit code %d' % done.returncode])[0]}")
-    data = power.read_wrdata(folder / f"model_{rng}.txt")
-    stop = IDLE + (MODEL_STEPS + 1) * STEP
-    if data["time"][-1] < stop * 0.999:
-        sys.exit(f"model: the {rng}-range model run stopped at {data['time'][-1]:g} s of {stop:g} s")
+    data = power_bench.run(folder, model_deck(folder, rng, level, card), IDLE + (MODEL_STEPS + 1) * STEP)
     # the model draws IREF inside Iq
     return power.analyse(data, windows(MODEL_STEPS), F0, vdd, 0.0)
 

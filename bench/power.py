@@ -46,12 +46,18 @@ def deck(folder, name, settings, stop):
 
 
 def simulate(folder, name, settings, stop):
-    path = deck(folder, name, settings, stop)
+    return run(folder, deck(folder, name, settings, stop), stop)
+
+
+# ngspice on a deck that writes NAME.txt, where NAME is the deck's stem
+def run(folder, path, stop):
+    name = path.stem
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
 
-    bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
+    bad = [line for line in log.split("\n")
+           if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|unknown model|could not find", line)]
     if done.returncode or bad:
         sys.exit(f"power: ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
 
