@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam power_high power_low dc bias_loop wiring model
+BENCHES := sparam power_high power_low dc bias_loop wired_sparam wired_power model
 
-.PHONY: all osdi typical check test signoff release loadpull cpu margins mismatch crossings thermal datasheet touchstone
+.PHONY: all osdi typical check test signoff release loadpull cpu margins mismatch crossings thermal datasheet touchstone fit
 
 all: osdi gds typical
 
@@ -36,9 +36,12 @@ release: osdi gds
 
 .PHONY: gds layout-png
 
-# the kit's PCells need KLayout's own Python and the kit's technology
+# the kit's PCells need KLayout's own Python and the kit's technology.
+# Their library writes one fixed file in the temporary folder, so each run gets a folder of its own.
 gds:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+	@scratch=$$(mktemp -d); \
+	TMPDIR=$$scratch KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 layout-png: gds
 	klayout -zz -r layout/pa_core_png.py
@@ -46,15 +49,22 @@ layout-png: gds
 loadpull:
 	$(PYTHON) loadpull/sweep.py --out runs/loadpull
 
+# match values from the core's five-port data in both views at every corner: S11 and S22 at most
+# -8.5 dB, at least 46 Ohm presented to the collector and half its power to the load at 60 GHz
+fit: osdi gds
+	$(SIGNOFF) sim records/fit.toml core_sparam core_sparam_wired --samples 0 --out build/signoff/fit > build/fit.log 2>&1 || { cat build/fit.log; exit 1; }
+	$(PYTHON) fit/matches.py --extracted build/signoff/fit/spec/core_sparam --wired build/signoff/fit/spec/core_sparam_wired \
+	  --target -8.5 --load-floor 46 --efficiency-floor 0.5
+
 thermal:
 	$(PYTHON) thermal/sharing.py --out runs/thermal
 
-# mu to 300 GHz with the wiring table scaled 0 to 4, every corner
+# mu to 300 GHz in the wired view with the wiring table scaled 0 to 4, every corner
 # the record targets keep signoff's log and exit status, since a missed row is a result worth keeping
 margins:
 	@mkdir -p runs/margins
 	$(SIGNOFF) sim records/margins.toml margins --out build/signoff/margins > runs/margins/sim.log 2>&1; echo "exit status $$?" >> runs/margins/sim.log
-	cp build/signoff/margins/spec/values.csv runs/margins/
+	grep '^margins ' runs/margins/sim.log > runs/margins/values.txt
 
 # shortest benches at the crossings of the specification's ranges
 crossings:

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -27,13 +28,16 @@ DWELL_IDLE = 3e-9
 STARTS = (-16.0, -6.0, 4.0)
 
 
-def deck(folder, name, settings, stop):
+def deck(folder, name, settings, stop, view=None):
     # The deck's own vdd line is dropped because the header sets vdd at each corner.
     body = (ROOT / "bench" / "power.sp").read_text().split("\n")[1:]
     body = [line for line in body if not line.startswith(".param vdd=")]
 
     text = "\n".join(body)
-    text = text.replace(".include ../circuit/pa60.sp", f'.include "{ROOT}/circuit/pa60.sp"')
+    if view is None:
+        text = text.replace(".include ../circuit/pa60.sp", f'.include "{ROOT}/circuit/pa60.sp"')
+    else:
+        text = wired_deck(text, view)
     text = re.sub(r"(?m)^\.param range_level=.*$", ".param " + " ".join(f"{key}={value}" for key, value in settings.items()), text)
     text = re.sub(r"(?m)^tran .*$", f"tran 0.4p {stop:.4g} 0 0.4p", text)
     text = text.replace("wrdata power.txt", f"wrdata {name}.txt")
@@ -45,8 +49,28 @@ def deck(folder, name, settings, stop):
     return path
 
 
-def simulate(folder, name, settings, stop):
-    return run(folder, deck(folder, name, settings, stop), stop)
+def simulate(folder, name, settings, stop, view=None):
+    return run(folder, deck(folder, name, settings, stop, view), stop)
+
+
+# The wired core and top replace pa60.sp. The bias probe is dropped because the wired sweep has no dwell
+# and the wired core need not keep a node of that name. KLU takes half the time of the default solver on
+# the wired core, with waveforms that agree to round-off.
+def wired_deck(text, view):
+    for old, new in ((".include ../circuit/pa60.sp", view + "\n.option klu"),
+                     ("xdut rfin rfout vcc 0 iref range pa60\n", "xdut rfin rfout vcc 0 iref range pa60_wired\n"),
+                     ("let vb2 = v(xdut.xcore.vb2)\n", ""), (" v(xdut.xcore.vb2)", ""), (" icc vb2 coll", " icc coll")):
+        if text.count(old) != 1:
+            sys.exit(f"power: power.sp no longer holds {old.strip()!r} once")
+        text = text.replace(old, new)
+    return text
+
+
+def wired_view():
+    spec = importlib.util.spec_from_file_location("wired", ROOT / "bench" / "wired.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.wired_view(1)
 
 
 # ngspice on a deck that writes NAME.txt, where NAME is the deck's stem
@@ -67,11 +91,12 @@ def run(folder, path, stop):
     return data
 
 
-def sweep(folder, level, start, vdd):
+def sweep(folder, level, start, vdd, view=None):
     settings = {"range_level": level, "f0": F0, "tidle": IDLE, "tstep": STEP, "pfirst": SMALL,
                 "pstart": start, "pstep": 1, "nstep": STEPS, "pdwell": -200}
     stop = IDLE + (STEPS + 1) * STEP
-    data = simulate(folder, f"sweep{start:+.0f}", settings, stop)
+    prefix = "sweep" if view is None else "wired_sweep"
+    data = simulate(folder, f"{prefix}{start:+.0f}", settings, stop, view)
     windows = [(IDLE + k * STEP + SETTLE, IDLE + (k + 1) * STEP) for k in range(STEPS + 1)]
     return power.analyse(data, windows, F0, vdd, IREF)
 
@@ -96,17 +121,24 @@ def vcb_peak(data, start, stop):
     return float(np.max(data["coll"][inside] - data["vb2"][inside]))
 
 
-def main(mode):
+def main(mode, wired=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = os.environ["SIGNOFF_VLOGIC"] if mode == "high" else 0
+    view = None
+    if wired:
+        try:
+            view = wired_view()
+        except (OSError, KeyError, ValueError) as error:
+            sys.exit(f"power: wired view: {error}")
 
     for start in STARTS:
-        steps = sweep(folder, level, start, vdd)
+        steps = sweep(folder, level, start, vdd, view)
         gain = power.gain_ss_db(steps)
         op1 = power.compression(steps, 1.0)
         two = power.compression(steps, 2.0)
-        if two is not None:
+        # without a dwell the wired sweep needs no 2 dB point
+        if two is not None or (wired and op1 is not None):
             break
 
     for step in steps:
@@ -118,7 +150,7 @@ def main(mode):
         return 0
     print(f"op1db_dbm = {op1.pout_dbm:.4f}")
     print(f"pae_op1db_pct = {op1.pae_pct:.4f}")
-    if mode == "low" or two is None:
+    if mode == "low" or two is None or wired:
         return 0
 
     shift, late, peak = dwell(folder, level, two.pavs_dbm, vdd)
@@ -130,4 +162,4 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(sys.argv[1], "--wired" in sys.argv[2:]))

@@ -1,23 +1,28 @@
-* pa60 input match: 50 Ohm to the CE base, with the bias feed point
+* pa60 input match: 50 Ohm to the two CE base rows, with the bias feed point
 
-.subckt match_in rfin base feed gnd
+.subckt match_in rfin base_lower base_upper feed gnd
 
 * shunt coil at the pad, Q = 10 at 60 GHz
-lpad rfin pad_q 82.85p                       ; with the series cap, lifts the base to 50 Ohm
-rpad pad_q gnd 3.12
+lpad rfin pad_q 63.03p                       ; with the series caps, lifts the bases to 50 Ohm
+rpad pad_q gnd 2.38
 
-* dc block
-xcblk rfin base cap_cmim w=8.93e-6 l=8.93e-6 ; 121 fF, the series arm of the section
+* the input splits at the pad, one branch a core row, so that no feed crosses the array
+* dc blocks, the series arms
+xcblka rfin base_lower cap_cmim w=6.05e-6 l=6.05e-6 ; 56 fF
+xcblkb rfin base_upper cap_cmim w=6.05e-6 l=6.05e-6
 
-* shunt coil at the base to the bias feed, Q = 10
-lbase base base_q 24.4p                      ; tunes out most of the base capacitance
-rbase base_q feed 0.92
+* shunt coils at the bases to the bias feed, Q = 10
+lbasea base_lower basea_q 28.80p              ; tunes out most of the row's base capacitance
+rbasea basea_q feed 1.09
+lbaseb base_upper baseb_q 28.80p
+rbaseb baseb_q feed 1.09
 
 * rf ground at the feed point
-xcfeda feed gnd cap_cmim w=36e-6 l=36e-6     ; two 2 pF units, well below the coil's reactance
+xcfeda feed gnd cap_cmim w=36e-6 l=36e-6     ; two 2 pF units, well below the coils' reactance
 xcfedb feed gnd cap_cmim w=36e-6 l=36e-6
 
 * estimated wire capacitance
 cwpad rfin gnd 10f
-cwbase base gnd 6f
+cwbasea base_lower gnd 3f
+cwbaseb base_upper gnd 3f
 .ends match_in

@@ -4,9 +4,9 @@
 .param wire_scale=1
 
 .subckt pa60 rfin rfout vcc gnd iref range
-xin rfin base feed gnd match_in
+xin rfin base_lower base_upper feed gnd match_in
 xbias feed vcc gnd iref range loop loop ce_bias
-xcore base coll vcc core_gnd pa_core
+xcore base_lower base_upper coll vcc core_gnd pa_core
 xout coll rfout vcc gnd match_out
 
 * core ground return

@@ -4,8 +4,9 @@ Design review
 The plan of pa60 was reviewed before any design work by reviewers who had only the requirements and the plan.
 They worked concrete cases by hand and reported the faults they could show. The plan was changed for each
 finding, and no requirement was eased. A second reading of the plan later added cases S1 to S3. The first cut
-was then measured outside the project's own benches (W1 to W5), and the changed plan was read again (V1 to V5). The table keeps
-each case, the fix and the test or run that covers it. "State" says what the project shows today.
+was then measured outside the project's own benches (W1 to W5), and the changed plan was read again (V1 to V5). The drawn
+core was measured the same way and its change read again (X1 to X6). The table keeps each case, the fix and the test or
+run that covers it. "State" says what the project shows today.
 
 .. list-table::
    :header-rows: 1
@@ -113,8 +114,8 @@ each case, the fix and the test or run that covers it. "State" says what the pro
      - blocks in silicon
      - The core's ground return is an inductor in ``pa60.sp`` scaled by ``wire_scale``, and the layout
        script writes every path to VB2 and to the CE emitters into ``layout/wiring.csv``.
-     - project row ``wiring_mu`` (mu with the table and the ground return at twice their estimates);
-       ``make margins``
+     - project row ``wired_mu`` (mu in the wired view with the table and the ground return at twice their
+       estimates); ``make margins``
      - covered
    * - S3
      - A separate layout check could pass while the locked rows still simulate the schematic core.
@@ -128,7 +129,7 @@ each case, the fix and the test or run that covers it. "State" says what the pro
      - blocks in silicon
      - One 100 fF cap_cmim unit over each CB cell with its own tie, the ground return in ``pa60.sp``, and
        the wiring table.
-     - ``mu_high`` and ``mu_low`` on the extracted core at every corner and supply point; ``wiring_mu``;
+     - ``mu_high`` and ``mu_low`` on the extracted core at every corner and supply point; ``wired_mu``;
        ``make margins``
      - covered
    * - W2
@@ -188,4 +189,55 @@ each case, the fix and the test or run that covers it. "State" says what the pro
      - eases a requirement
      - One drawing of the whole core, checked and extracted as a whole.
      - ``signoff/pa_core.toml`` (DRC, LVS, extraction) and every locked row
+     - covered
+   * - X1
+     - The CE base bus (Metal2, 0.5 um, 164 um a row) was fed from its left end and the collector strap
+       tapped at its right end. Extraction merges each into one node, and as ladders of their segments they
+       take S21 at slow_hot to 1.4 to 7.7 dB, S11 to -3.5 dB and S22 to -0.9 dB, while mu stays above 1.04.
+     - blocks in silicon
+     - Every RF path in the wiring table with its resistance and inductance, the wired view with rows of its
+       own, and each row's base bus fed at its middle column from a port of its own (0.58 Ohm to the
+       farthest CE branch). The collector leaves the middle of its strap (0.19 Ohm to the farthest riser).
+     - ``wired_s21``, ``wired_s11``, ``wired_s22``, ``wired_mu``, ``wired_op1db`` and ``wired_pae`` at every
+       corner; ``fault_end_fed_bus`` (caught by ``wired_s11``); ``tests/test_wiring_table.py``
+     - covered
+   * - X2
+     - With the collector loading removed, S22 at 60 GHz is set by the ratio of the collector's own output
+       resistance to the load that the network presents, and no order of match changes that centre figure.
+     - blocks s22
+     - The load raised toward half the output resistance, the network's order for the band edges, and a
+       loading resistor only at the size that the ratio needs. The refit on the redrawn core holds S22 in
+       both views with 233 Ohm of loading.
+     - ``s22`` and ``wired_s22`` at every corner; ``make crossings``
+     - open: the output network's order and load are reworked with PAE at OP1dB
+   * - X3
+     - Overhead within 8 % of the supply leaves a follower pull-down of 1.5 to 2.4 mA against 1.3 to 1.7 mA
+       of reverse base current, and the VB2 budget then exceeds 30 mV.
+     - blocks cb_base_shift
+     - The pull-down stays at least three times the worst reverse base current, measured by a bench and
+       scaled with the CB cells.
+     - ``cb_base_shift`` at every corner
+     - open: the pull-down keeps its 4.2 mA until the cell count is set from the junction budget
+   * - X4
+     - The thermal run puts 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
+       reaches only three quarters of one cell's 11 ns rise.
+     - blocks in silicon
+     - The cell count set from at most about 3 mW a CB cell and 6 K from neighbours. The layout script takes
+       the count as one constant (``CASCODES``).
+     - ``make thermal``
+     - open: ``junction_at_compression`` in the pending list
+   * - X5
+     - A distance rule, more cells and less collector capacitance cannot all hold.
+     - blocks as planned
+     - Per-path resistance and inductance judged by the wired rows, with no distance rule.
+     - the wired rows; ``doc/failures.rst``
+     - covered
+   * - X6
+     - Spreading each net's extracted capacitance over its own segments counts every coupling capacitor
+       twice and grounds it, and deletes the collector-to-base feedback that sets mu and S12.
+     - blocks the wired rows
+     - Every extracted capacitor is placed once between its own two nets, each end split over that net's
+       segment nodes by drawn area, and a net without segments keeps its node.
+     - the wired testbench checks the total of every net pair against the extraction on each run;
+       ``tests/test_wired.py``
      - covered

@@ -87,6 +87,51 @@ PAE at OP1dB stays open. The rest of the collector capacitance sits in the kit c
 the strap's fringe, and a what-if in a scratch deck that took a further 50 fF off the collector with a
 negative ideal capacitor reached about 9.8 % at slow_hot.
 
+End-fed buses left out of every figure
+--------------------------------------
+
+The first drawing fed the CE base bus (Metal2, 0.5 um wide, 164 um a row) from its left end and took the
+collector from the right end of its 160 um TopMetal2 strap. The wiring table held only the paths that
+decide stability (the VB2 loops, the emitter stacks, the follower feed), and capacitance extraction
+merges each bus into one node, so every figure treated both buses as ideal. Put back as ladders of their
+11.3 um segments (2.26 Ohm and 6.8 pH a base segment, 5.6 pH a collector segment) on the schematic core
+with the extracted capacitance, the buses took S21 at
+slow_hot to 1.4 to 7.7 dB across the band, S11 to -3.5 dB and S22 to -0.9 dB, while mu stayed above 1.04
+and the wiring row passed. The table now holds every path that carries RF current with its resistance and
+inductance, the wired view simulates it at every corner in rows of its own, and each bus is fed from the
+middle of its row. A planted fault (``fault_end_fed_bus``) feeds the base bus from its end again.
+
+Base feed trunks across the array
+---------------------------------
+
+The first redraw kept one base port at the left end and fed each row's bus at its middle column through a
+TopMetal2 trunk over the row's ground strap (8 um wide, 87 um long), then down through a via island. Its
+resistance to the farthest CE cell was 0.94 Ohm, but each row carried 7.8 + 28.4 + 10.5 pH of join, trunk
+and drop in series with about 500 fF of base capacitance. The wired base resonated near 46 GHz and looked
+inductive at 60 GHz (about 1.6 + j3.5 Ohm) where the extracted base was capacitive (0.8 - j4.9 Ohm). With
+the matches refitted to the extracted view, the wired view read S11 of -1.6 to -2.6 dB and S22 of -2.6 to
+-3.4 dB, and no values of the same matches held both views better than -4.2 dB. The 6 um collector exit
+(14.5 pH) doubled the collector's apparent capacitance as well. Each row now has a base port of its own at
+its middle column, 2.8 pH from the bus, and the input match splits at the pad into one branch a row. The
+collector exit is 24 um wide over the unit plates and the ground strap (5.8 pH). With the trunks taken out
+of a copy of the table, the fit reached -9 dB in both views before the drawing was changed.
+
+Output match on the redrawn core
+--------------------------------
+
+The first refit on the redrawn core kept the landed output network (feed coil, loading, series cap,
+shunt coil at the pad) and searched for the least loading that held S11 and S22 at -9 dB in both views.
+It chose 233 Ohm of loading and presented 26.5 Ohm to the collector with 54 % of the collector power
+reaching the load, and OP1dB on the extracted core fell to 8.0 dBm at slow_cold (PAE at OP1dB 5.1 %, and 5.9 % at tt). With a
+floor of 46 Ohm on the presented load, the same network needed a shunt cap at the pad and a 40 pH pad
+coil, whose Q = 10 loss left 42 % of the collector power for the load (OP1dB 8.8 dBm and PAE 6.0 % at
+slow_hot). No values of that network held -8.5 dB in both views with 60 % of the collector power
+delivered. A series coil after the DC block and a floor of half the collector power gave 46 Ohm with
+50 % delivered, OP1dB of 9.7 dBm and PAE of 7.5 % at slow_hot, and 11.6 dBm and 10.0 % at tt, with S11
+and S22 at -8.7 dB or better in both views. The fit (``make fit``) now holds both the presented load and
+the delivered share. PAE at OP1dB stays open, and the output network's order, the loss of its coils and
+the load are reworked with it.
+
 Self-heating with the wrong sign in AC analysis
 -----------------------------------------------
 
@@ -137,4 +182,5 @@ Two fault builds drawing the core at once
 Both circuit faults first rebuilt the GDS, and signoff builds faults side by side. The kit's PCell
 library writes and removes one fixed file in /tmp (``via_stack_code_pre.py``), so the second KLayout run
 failed and the feed-coil fault's build was refused. The feed-coil patch leaves the drawn core alone, and
-its build now only compiles the model.
+its build now only compiles the model. The library takes that folder from the temporary directory, so ``make gds``
+now gives each run a folder of its own, and the two layout faults build side by side.

@@ -12,7 +12,8 @@ CELLS = ROOT / "layout" / "cells.csv"
 KIT_CELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # sizes in um, as in circuit/pa_core.sp
-COLUMNS = 15
+CASCODES = 30
+COLUMNS = CASCODES // 2
 FOLLOWERS = 16
 UNIT_CAP = 8.1
 TAP_CAP = 25.8
@@ -22,15 +23,16 @@ PULLDOWN_W = 4.0
 PULLDOWN_L = 5.85
 
 # two cells r apart on the silicon half-space couple through R(r) = 1 / (2 pi k r), k = 148 W/m/K.
-# At this pitch the centre CB cell sees 1.84 kK/W summed over the other 59 cascode cells, 16 % of
-# its own 11.35 kK/W. The pitch is also the least that fits a unit's VB2 via beside its plate.
+# The cells keep two mirrored rows of pairs 36 um apart, and the feeds lie outside them. At this pitch
+# the centre CB cell sees 1.84 kK/W summed over the other 59 cascode cells, 16 % of its own 11.35 kK/W.
+# The pitch is also the least that fits a unit's VB2 via beside its plate.
 PITCH = 11.3
 CB_ROW = 7.5
 RISER = UNIT_CAP / 2 + 0.97
 WALL = (CB_ROW - 3.65, CB_ROW + 2.0)
 UNIT_DROP = 1.5
 GROUND_TOP = 0.55
-GROUND_EDGE = -7.0
+GROUND_EDGE = -10.5
 EMITTER_PAD_TOP = 0.9
 EMITTER_FOOT = -0.9
 MIRROR = 18.0
@@ -48,12 +50,18 @@ PULLDOWN_Y = 15.2
 # A 1 mA cell path is 1 um wide on Metal1 and 0.6 um on Metal2 with four cuts a level,
 # within the kit's 1 and 2 mA/um and 0.4 mA a cut.
 NECK = 0.5
+LANDING_HALF = 0.95
 LIFT = 0.3
-# The base bus is fed from its left end. Its Metal2 resistance, about 32 Ohm to the far cell,
-# is not in the capacitance-only extraction.
-BASE_BUS = (-2.2, -1.7)
-BASE_JOIN = (-5.2, -4.7)
-TIE = (-5.7, -5.0)
+# Each row has a base port of its own, a TopMetal1 island just outside its ground strap at the
+# middle column, joined to the other row's only in the input match. A feed that crossed the array
+# would put tens of pH in series with a base of about 1 Ohm. Each bus is Metal2 to Metal4, 4.6 um
+# wide, so the port to the farthest CE cell's branch is under 1 Ohm.
+FEED_COLUMN = COLUMNS // 2
+BASE_BUS = (-7.4, -2.8)
+BASE_LANDING = 1.0
+ISLAND = (-17.2, -12.2)
+ISLAND_HALF = 7.0
+TIE = (-9.1, -8.4)
 MID_VIA = (1.45, 2.4)
 MID_STRAP = (2.0, 2.2)
 MID_JOIN = (7.5, 7.9)
@@ -61,16 +69,27 @@ COLL_VIA = (CB_ROW + 1.5, CB_ROW + 2.45)
 COLL_STACK = (11.9, 12.9)
 COLL_PAD = 12.15
 COLL_STRAP = 15.5
+# The output leaves the middle of the collector strap over the upper half, 24 um wide over the unit
+# plates and the ground strap, which keeps it near 5 pH.
+COLL_EXIT = ((COLUMNS // 2) * PITCH - 12.0, (COLUMNS // 2) * PITCH + 12.0)
 
 # npn13G2 fixed cell, around its emitter
 NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
 NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
 NPN_EMITTER = (-0.925, -0.785, 0.925, 0.77)
 
-# strap inductance L' = mu0 h / (w + 2 h), with h the metal's mid-height above the silicon
-# (kit cross-section); a via stack is a strap as long as its height, as wide as its landing,
-# at the mean height of its two metals
-HEIGHT = {"metal1": 1.25, "metal2": 2.245, "metal3": 3.275, "metal4": 4.305, "metal5": 5.335, "topmetal1": 7.43}
+# Strap inductance L' = mu0 h / (w + 2 h), with h the height of the strap's middle above the plane
+# that carries its return: the silicon, or the top of a TopMetal1 ground strap or plate below it.
+# A via stack is a strap as long as its height, as wide as its landing, at the mean height of its
+# two metals. Heights are the kit's typical cross-section. Mutual inductance is left out.
+HEIGHT = {"metal1": 1.25, "metal2": 2.245, "metal3": 3.275, "metal4": 4.305, "metal5": 5.335,
+          "topmetal1": 7.43, "topmetal2": 12.73}
+OVER_STRAP = HEIGHT["topmetal2"] - HEIGHT["topmetal1"] - 1.0
+
+# resistance from the kit's typical sheet and cut values; stacked metals of one strap in parallel
+SHEET_OHM = {"metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088,
+             "topmetal1": 0.018, "topmetal2": 0.011}
+CUT_OHM = {"metal1": 9.0, "metal2": 9.0, "metal3": 9.0, "metal4": 9.0, "metal5": 2.2, "topmetal1": 1.1}
 
 LAYERS = {
     "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
@@ -94,6 +113,19 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def cut_grid(metal, width, height):
+    """columns and rows of cuts above metal that fit a box, enclosure included"""
+    _, size, space, margin = VIAS[metal]
+    columns = int((width - 2 * margin + space + 1e-6) // (size + space))
+    rows = int((height - 2 * margin + space + 1e-6) // (size + space))
+    return columns, rows
+
+
+def cuts(metal, width, height):
+    columns, rows = cut_grid(metal, width, height)
+    return max(columns, 0) * max(rows, 0)
+
+
 class Drawing:
     def __init__(self, layout, cell, flip=False):
         self.layout = layout
@@ -111,9 +143,8 @@ class Drawing:
     def vias(self, metal, x1, y1, x2, y2):
         """fills the box with the cut between metal and the one above, enclosure included"""
         layer, size, space, margin = VIAS[metal]
+        columns, rows = cut_grid(metal, x2 - x1, y2 - y1)
         x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
-        columns = int((x2 - x1 + space + 1e-6) // (size + space))
-        rows = int((y2 - y1 + space + 1e-6) // (size + space))
         if columns < 1 or rows < 1:
             raise ValueError(f"no room for {layer} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
         left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2 - GRID / 2)
@@ -147,27 +178,52 @@ class Drawing:
         self.cell.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, snap(x), snap(self.y(y))))
 
 
-def inductance(segments):
-    """pH of a path made of (metal, length, width) straps and ('via', lower, upper, width) stacks"""
-    total = 0.0
-    for segment in segments:
-        if segment[0] == "via":
-            _, lower, upper, width = segment
-            length = HEIGHT[upper] - HEIGHT[lower]
-            height = (HEIGHT[upper] + HEIGHT[lower]) / 2
-        else:
-            metal, length, width = segment
-            height = HEIGHT[metal]
-        total += 4e-1 * math.pi * height / (width + 2 * height) * length
-    return total
+def span(layers):
+    """the metals of a strap named 'metal2' or 'metal2-metal4'"""
+    lower, _, upper = layers.partition("-")
+    return METALS[METALS.index(lower):METALS.index(upper or lower) + 1]
 
 
-def path_row(name, start, end, segments):
+def via_metals(lower, upper):
+    return METALS[METALS.index(lower):METALS.index(upper)]
+
+
+def segment_values(segment):
+    """length, width, area, resistance and inductance of one segment of a path.
+    A strap is (layers, length, width) or (layers, length, width, height over its return);
+    a via stack is ('via', lower, upper, width, cuts), cuts a count for every level or a dict."""
+    if segment[0] == "via":
+        _, lower, upper, width, count = segment
+        length = HEIGHT[upper] - HEIGHT[lower]
+        height = (HEIGHT[upper] + HEIGHT[lower]) / 2
+        levels = via_metals(lower, upper)
+        counts = count if isinstance(count, dict) else {metal: count for metal in levels}
+        if any(counts.get(metal, 0) < 1 for metal in levels):
+            raise ValueError(f"via stack {lower} to {upper} without cuts: {counts}")
+        ohm = sum(CUT_OHM[metal] / counts[metal] for metal in levels)
+        area = 0.0
+    else:
+        layers, length, width = segment[:3]
+        metals = span(layers)
+        height = segment[3] if len(segment) > 3 else sum(HEIGHT[metal] for metal in metals) / len(metals)
+        ohm = length / width / sum(1 / SHEET_OHM[metal] for metal in metals)
+        area = length * width
+    henry = 4e-1 * math.pi * height / (width + 2 * height) * length
+    return length, width, area, ohm, henry
+
+
+def path_row(name, net, start, end, centre, segments):
     """one table row; the width is that of a single strap with the path's length and squares"""
-    lengths = [HEIGHT[s[2]] - HEIGHT[s[1]] if s[0] == "via" else s[1] for s in segments]
-    squares = sum(length / segment[-1] for length, segment in zip(lengths, segments))
-    length = sum(lengths)
-    return [name, start, end, f"{length:.2f}", f"{length / squares:.2f}", f"{inductance(segments):.2f}"]
+    values = [segment_values(segment) for segment in segments]
+    length = sum(value[0] for value in values)
+    squares = sum(value[0] / value[1] for value in values)
+    layers = []
+    for segment in segments:
+        names = [f"via({segment[1]}-{segment[2]})"] if segment[0] == "via" else [segment[0]]
+        layers.extend(name for name in names if name not in layers)
+    return [name, net, start, end, "+".join(layers), f"{length:.2f}", f"{length / squares:.3f}",
+            f"{sum(value[2] for value in values):.2f}", f"{centre[0]:.2f}", f"{centre[1]:.2f}",
+            f"{sum(value[3] for value in values):.4f}", f"{sum(value[4] for value in values):.3f}"]
 
 
 def kit_npn(layout):
@@ -201,9 +257,11 @@ def draw_cascode(half, npn, unit, column):
     half.place(npn, x, 0)
     half.place(npn, x, CB_ROW)
 
-    # base down to the row's bus
-    half.box("metal1", x - NECK, BASE_BUS[0], x + NECK, NPN_BASE[3])
-    half.vias("metal1", x - NECK, BASE_BUS[0], x + NECK, BASE_BUS[1])
+    # base down to the row's bus, onto a landing of Via1 cuts at its top edge
+    landing = BASE_BUS[1] - BASE_LANDING
+    half.box("metal1", x - NECK, landing, x + NECK, NPN_BASE[3])
+    half.box("metal1", x - LANDING_HALF, landing, x + LANDING_HALF, BASE_BUS[1])
+    half.vias("metal1", x - LANDING_HALF, landing, x + LANDING_HALF, BASE_BUS[1])
 
     # CE emitter up to Metal5 and the ground strap, no wider than the kit's pad below Metal5
     emitter = (x + NPN_EMITTER[0], NPN_EMITTER[1], x + NPN_EMITTER[2], NPN_EMITTER[3])
@@ -214,11 +272,13 @@ def draw_cascode(half, npn, unit, column):
     half.box("metal5", x - 1.6, EMITTER_FOOT, x + 1.6, EMITTER_PAD_TOP)
     half.vias("metal5", x - 1.6, EMITTER_FOOT, x + 1.6, GROUND_TOP)
 
-    # substrate tie under the row, up to the ground strap on its own
-    half.box("metal1", x - 1.5, TIE[0], x + 1.5, TIE[1])
-    half.vias("metal1", x - 1.5, TIE[0], x + 1.5, TIE[1])
-    half.stack("metal2", "metal5", x - 1.5, TIE[0] - 0.3, x + 1.5, TIE[1] + 0.3)
-    half.vias("metal5", x - 1.5, TIE[0] - 0.3, x + 1.5, TIE[1] + 0.3)
+    # substrate tie under the row, up to the ground strap on its own; the feed column's tie
+    # gives way to the base feed's stub
+    if column != FEED_COLUMN:
+        half.box("metal1", x - 1.5, TIE[0], x + 1.5, TIE[1])
+        half.vias("metal1", x - 1.5, TIE[0], x + 1.5, TIE[1])
+        half.stack("metal2", "metal5", x - 1.5, TIE[0] - 0.3, x + 1.5, TIE[1] + 0.3)
+        half.vias("metal5", x - 1.5, TIE[0] - 0.3, x + 1.5, TIE[1] + 0.3)
 
     # mid: CE collector up to the CB emitter
     half.box("metal1", x - NECK, NPN_COLLECTOR[1], x + NECK, MID_VIA[1])
@@ -258,8 +318,8 @@ def draw_cascode(half, npn, unit, column):
 def wall_cuts():
     """TopVia1 cuts of the via wall and the lower edge of the first"""
     low, high = WALL
-    cuts = int((high - low - 0.2 + 0.42) // 0.84)
-    return cuts, (low + high) / 2 - (cuts * 0.84 - 0.42) / 2
+    count = int((high - low - 0.2 + 0.42) // 0.84)
+    return count, (low + high) / 2 - (count * 0.84 - 0.42) / 2
 
 
 def draw_tie(half, x, column):
@@ -274,7 +334,7 @@ def draw_half(layout, top, npn, unit, flip):
         draw_cascode(half, npn, unit, column)
 
     # row straps: base bus, substrate tie, mid, VB2 bus
-    half.box("metal2", BASE_JOIN[0], BASE_BUS[0], last + NECK, BASE_BUS[1])
+    half.stack("metal2", "metal4", -LANDING_HALF, BASE_BUS[0], last + LANDING_HALF, BASE_BUS[1])
     half.box("activ", -3.0, TIE[0], last + 3.0, TIE[1])
     half.box("psd", -3.2, TIE[0] - 0.15, last + 3.2, TIE[1] + 0.15)
     half.box("metal1", -3.0, TIE[0], last + 3.0, TIE[1])
@@ -287,6 +347,16 @@ def draw_half(layout, top, npn, unit, flip):
 
     # ground strap over the CE row
     half.box("topmetal1", -32.25, GROUND_EDGE, last + 3.0, GROUND_TOP)
+
+    # base port: an island beyond the strap's edge at the feed column, down to the bus
+    x = FEED_COLUMN * PITCH
+    left, right = x - ISLAND_HALF, x + ISLAND_HALF
+    half.box("topmetal1", left, ISLAND[0], right, ISLAND[1])
+    half.box("metal5", left, ISLAND[0], right, ISLAND[1])
+    half.vias("metal5", left, ISLAND[0], right, ISLAND[1])
+    half.vias("metal4", left, ISLAND[0], right, ISLAND[1])
+    half.stack("metal2", "metal4", left, ISLAND[0], right, BASE_BUS[0])
+    half.label("topmetal1", "base_upper" if half.flip else "base_lower", x, sum(ISLAND) / 2)
 
 
 def draw_driver(layout, top, npn):
@@ -405,17 +475,17 @@ def draw_driver(layout, top, npn):
     # mid join of the two halves
     band.box("metal2", last + MID_JOIN[0], MID_STRAP[0], last + MID_JOIN[1], 2 * MIRROR - MID_STRAP[0])
 
-    # base join of the two halves
-    band.box("metal2", BASE_JOIN[0], BASE_BUS[0], BASE_JOIN[1], 2 * MIRROR - BASE_BUS[0])
 
     # collector strap down the middle, one tooth to each landing.
     # The body stays 5 um from the unit plates, because edge fringe is most of a top-metal strap's capacitance.
-    band.box("topmetal2", -1.5, COLL_STRAP, last + 1.5, 2 * MIRROR - COLL_STRAP)
+    band.box("topmetal2", -1.0, COLL_STRAP, last + 1.0, 2 * MIRROR - COLL_STRAP)
     for column in range(COLUMNS):
         band.box("topmetal2", column * PITCH - 1.0, COLL_PAD, column * PITCH + 1.0, 2 * MIRROR - COLL_PAD)
+    band.box("topmetal2", COLL_EXIT[0], COLL_STRAP, COLL_EXIT[1], 2 * MIRROR - GROUND_EDGE)
 
-    band.label("metal2", "base", sum(BASE_JOIN) / 2, MIRROR)
-    band.label("topmetal2", "coll", last, MIRROR)
+    band.label("topmetal2", "coll", sum(COLL_EXIT) / 2, 2 * MIRROR - GROUND_EDGE - 1.0)
+    for net in ("top1", "bot1", "bot2"):
+        band.label("metal3", net, min(reach[net]) + 0.25, sum(tracks[net]) / 2)
     band.label("metal3", "vcc", start + 2.0, 21.0)
     band.label("topmetal1", "gnd", -20.0, -3.0)
     band.label("metal3", "vb2", start + 5.0, MIRROR)
@@ -427,30 +497,120 @@ def draw_driver(layout, top, npn):
 def wiring_rows(followers, hub):
     riser, bus_centre, wall = RISER + 0.21, CB_ROW - 1.81, WALL[1] - WALL[0]
     tongue = wall_cuts()[0] * 0.84 + 0.42
-    plate = [("topmetal1", riser - UNIT_CAP / 2, tongue), ("via", "metal1", "topmetal1", wall), ("metal1", riser, 1.58)]
+    wall_cut = {metal: cuts(metal, 2.4, wall) for metal in ("metal1", "metal2", "metal3")}
+    wall_cut.update(metal4=cuts("metal4", 1.46, wall), metal5=wall_cuts()[0])
+    plate = [("topmetal1", riser - UNIT_CAP / 2, tongue), ("via", "metal1", "topmetal1", wall, wall_cut),
+             ("metal1", riser, 1.58)]
     tie = [("metal5", CB_ROW - UNIT_DROP - UNIT_CAP / 2, 3.0)]
-    emitter = [("via", "metal2", "metal5", 1.85)]
-    bus = [("metal1", PITCH, 1.58)]
-    feed = [("metal4", MIRROR - bus_centre, 1.2), ("via", "metal1", "metal4", wall), ("metal1", riser, 1.58)]
-    ground = [("via", "metal5", "topmetal1", 1.85), ("topmetal1", -GROUND_EDGE, PITCH)]
+    pad = (NPN_EMITTER[2] - NPN_EMITTER[0], NPN_EMITTER[3] - NPN_EMITTER[1])
+    emitter = [("via", "metal2", "metal5", pad[0], {metal: cuts(metal, *pad) for metal in ("metal2", "metal3", "metal4")})]
+    ground = [("via", "metal5", "topmetal1", 3.2, cuts("metal5", 3.2, GROUND_TOP - EMITTER_FOOT)),
+              ("topmetal1", -GROUND_EDGE, PITCH)]
+    vb2_bus = [("metal1", PITCH, 1.58)]
+    feed = [("metal4", MIRROR - bus_centre, 1.2), ("via", "metal1", "metal4", wall, wall_cut),
+            ("metal1", riser, 1.58)]
+
+    # base: landing and neck, the row's bus, and the feed from the port
+    bus_width = BASE_BUS[1] - BASE_BUS[0]
+    landing = BASE_BUS[1] - BASE_LANDING / 2
+    neck = [("metal1", NPN_BASE[3] - landing, 2 * NECK),
+            ("via", "metal1", "metal2", 2 * LANDING_HALF, cuts("metal1", 2 * LANDING_HALF, BASE_LANDING))]
+    base_bus = [("metal2-metal4", PITCH, bus_width)]
+    feed_x = FEED_COLUMN * PITCH
+    island = (2 * ISLAND_HALF, ISLAND[1] - ISLAND[0])
+    drop = [("via", "metal4", "topmetal1", island[0], {metal: cuts(metal, *island) for metal in ("metal4", "metal5")}),
+            ("metal2-metal4", sum(BASE_BUS) / 2 - sum(ISLAND) / 2, 2 * ISLAND_HALF)]
+
+    # collector: each CB cell's riser to its column of the strap, the strap, and the exit
+    riser_path = [("metal1", COLL_VIA[1] - CB_ROW - NPN_COLLECTOR[1], 2 * NECK),
+                  ("via", "metal1", "metal2", 2 * NECK, cuts("metal1", 2 * NECK, COLL_VIA[1] - COLL_VIA[0])),
+                  ("metal2", sum(COLL_STACK) / 2 - sum(COLL_VIA) / 2, 2 * LIFT),
+                  ("via", "metal2", "metal5", 2 * NECK, cuts("metal2", 2 * NECK, COLL_STACK[1] - COLL_STACK[0])),
+                  ("metal5", COLL_PAD + 0.74 - sum(COLL_STACK) / 2, 2 * NECK),
+                  ("via", "metal5", "topmetal1", 1.9, 1),
+                  ("topmetal1", 0.5, 1.9),
+                  ("via", "topmetal1", "topmetal2", 1.9, 1),
+                  ("topmetal2", MIRROR - COLL_PAD - 0.95, 2.0)]
+    strap = 2 * (MIRROR - COLL_STRAP)
+    exit_x = sum(COLL_EXIT) / 2
+    exit_width = COLL_EXIT[1] - COLL_EXIT[0]
+    plates = 2 * MIRROR - CB_ROW + UNIT_DROP - UNIT_CAP / 2
+    exit_path = [("topmetal2", plates - MIRROR, exit_width),
+                 ("topmetal2", 2 * MIRROR - GROUND_EDGE - 1.0 - plates, exit_width, OVER_STRAP)]
+
     rows = []
     for half in range(2):
+        def y(value):
+            return 2 * MIRROR - value if half else value
+
         for column in range(COLUMNS):
             number = half * COLUMNS + column + 1
-            rows.append(path_row(f"unit{number}", f"xcd{number}.plus", f"xcb{number}.b", plate))
+            x = column * PITCH
+            rows.append(path_row(f"unit{number}", "vb2", f"xcd{number}.plus", f"xcb{number}.b",
+                                 (x + riser / 2, y(CB_ROW - 1.5)), plate))
             # the tie lands on the emitter stack at Metal5, so only the stack above it is shared
             pad = f"emitter_pad{number}"
-            rows.append(path_row(f"tie{number}", f"xcd{number}.minus", pad, tie))
-            rows.append(path_row(f"emitter{number}", f"xce{number}.e", pad, emitter))
-            rows.append(path_row(f"ground{number}", pad, "gnd", ground))
+            rows.append(path_row(f"tie{number}", "gnd", f"xcd{number}.minus", pad, (x, y(1.5)), tie))
+            rows.append(path_row(f"emitter{number}", "gnd", f"xce{number}.e", pad, (x, y(0.0)), emitter))
+            rows.append(path_row(f"ground{number}", "gnd", pad, "gnd", (x, y(GROUND_EDGE / 2)), ground))
+            base = ("base_lower", "base_upper")[half]
+            rows.append(path_row(f"neck{number}", base, f"base_tap{number}", f"xce{number}.b",
+                                 (x, y(landing)), neck))
+            rows.append(path_row(f"riser{number}", "coll", f"xcb{number}.c", f"coll_tap{column + 1}",
+                                 (x, y(COLL_STACK[0])), riser_path))
             if column < COLUMNS - 1:
-                rows.append(path_row(f"bus{number}", f"xcb{number}.b", f"xcb{number + 1}.b", bus))
+                rows.append(path_row(f"vb2_bus{number}", "vb2", f"xcb{number}.b", f"xcb{number + 1}.b",
+                                     (x + PITCH / 2, y(CB_ROW - 1.81)), vb2_bus))
+                rows.append(path_row(f"base_bus{number}", base, f"base_tap{number}", f"base_tap{number + 1}",
+                                     (x + PITCH / 2, y(sum(BASE_BUS) / 2)), base_bus))
         middle = half * COLUMNS + COLUMNS // 2 + 1
-        rows.append(path_row(f"feed{middle}", "vb2", f"xcb{middle}.b", feed))
+        rows.append(path_row(f"feed{middle}", "vb2", "vb2", f"xcb{middle}.b", (hub, y(CB_ROW + 4.0)), feed))
+        port = ("base_lower", "base_upper")[half]
+        rows.append(path_row(f"drop{half + 1}", port, port, f"base_tap{half * COLUMNS + FEED_COLUMN + 1}",
+                             (feed_x, y((sum(ISLAND) + sum(BASE_BUS)) / 4)), drop))
+
+    # the strap between columns, cut where the exit leaves it unless that is at a column
+    exit_node = "coll_exit"
+    for column in range(COLUMNS):
+        if abs(column * PITCH - exit_x) < 1e-6:
+            exit_node = f"coll_tap{column + 1}"
+    for column in range(COLUMNS - 1):
+        x = column * PITCH
+        start, end = f"coll_tap{column + 1}", f"coll_tap{column + 2}"
+        if x + 1e-6 < exit_x < x + PITCH - 1e-6:
+            rows.append(path_row(f"strap{column + 1}a", "coll", start, "coll_exit", ((x + exit_x) / 2, MIRROR),
+                                 [("topmetal2", exit_x - x, strap)]))
+            rows.append(path_row(f"strap{column + 1}b", "coll", "coll_exit", end, ((exit_x + x + PITCH) / 2, MIRROR),
+                                 [("topmetal2", x + PITCH - exit_x, strap)]))
+        else:
+            rows.append(path_row(f"strap{column + 1}", "coll", start, end, (x + PITCH / 2, MIRROR),
+                                 [("topmetal2", PITCH, strap)]))
+    rows.append(path_row("exit", "coll", exit_node, "coll", (exit_x, (3 * MIRROR - GROUND_EDGE) / 2), exit_path))
+
     for number, x in enumerate(followers, 1):
-        rows.append(path_row(f"follower{number}", f"xfol{number}.e", "vb2", [("metal3", abs(x - hub), 4.4)]))
-    rows.append(path_row("pulldown", "xrpd.1", "vb2", [("metal3", hub - PULLDOWN_X - PULLDOWN_W / 2, 4.4)]))
+        rows.append(path_row(f"follower{number}", "vb2", f"xfol{number}.e", "vb2", ((x + hub) / 2, MIRROR),
+                             [("metal3", abs(x - hub), 4.4)]))
+    rows.append(path_row("pulldown", "vb2", "xrpd.1", "vb2", ((hub + PULLDOWN_X) / 2, MIRROR),
+                         [("metal3", hub - PULLDOWN_X - PULLDOWN_W / 2, 4.4)]))
     return rows
+
+
+def far_resistance(rows, port, prefix):
+    """resistance from the port to the farthest node named prefix*, through the table's rows"""
+    graph = {}
+    for row in rows:
+        ohm = float(row[10])
+        graph.setdefault(row[2], []).append((row[3], ohm))
+        graph.setdefault(row[3], []).append((row[2], ohm))
+    distance, queue = {port: 0.0}, [port]
+    while queue:
+        node = min(queue, key=distance.get)
+        queue.remove(node)
+        for other, ohm in graph.get(node, []):
+            if other not in distance or distance[node] + ohm < distance[other]:
+                distance[other] = distance[node] + ohm
+                queue.append(other)
+    return max(value for node, value in distance.items() if node.startswith(prefix))
 
 
 def main():
@@ -471,13 +631,18 @@ def main():
     followers, hub = draw_driver(layout, top, npn)
 
     GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
+    partial = GDS.with_suffix(".part.gds")
+    layout.write(str(partial))
+    partial.replace(GDS)
+
+    rows = wiring_rows(followers, hub)
 
     with WIRING.open("w", newline="") as handle:
         handle.write("# generated by layout/pa_core.py\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["name", "from", "to", "length_um", "width_um", "inductance_ph"])
-        writer.writerows(wiring_rows(followers, hub))
+        writer.writerow(["name", "net", "from", "to", "layers", "length_um", "width_um", "area_um2",
+                         "x_um", "y_um", "resistance_ohm", "inductance_ph"])
+        writer.writerows(rows)
 
     with CELLS.open("w", newline="") as handle:
         handle.write("# generated by layout/pa_core.py\n")
@@ -496,6 +661,8 @@ def main():
 
     box = top.dbbox()
     print(f"pa_core {box.width():.2f} x {box.height():.2f} um, written to {GDS.relative_to(ROOT)}")
+    print(f"base bus: {far_resistance(rows, 'base_lower', 'base_tap'):.3f} Ohm from its port to the farthest CE branch; "
+          f"collector: {far_resistance(rows, 'coll', 'coll_tap'):.3f} Ohm to the farthest CB riser")
 
 
 main()

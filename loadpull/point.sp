@@ -29,9 +29,9 @@ vamp amp 0 pwl(${drive})
 bemf emf 0 v=v(amp)*sin(2*pi*${f0}*time)
 rsource emf rfin 50
 
-xin rfin base feed 0 match_in
+xin rfin base base feed 0 match_in
 xbias feed vcc 0 iref range loop loop ce_bias
-xcore base coll vcc 0 pa_core
+xcore base base coll vcc 0 pa_core
 
 * tuner
 ${tuner}

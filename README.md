@@ -11,12 +11,14 @@ The node absorbs the reverse base current of weak avalanche, so the CB device sw
 BVcbo while its base moves by a few millivolts.
 
 ```
-                VCC ──┬──────────────────────────────┬──────────────── VCC
-                      │ rppd divider, 2 diode cells   │ feed coil, 345 Ohm loading
-                      │ 16-cell follower              │ damped cap_cmim decoupling
-RFIN ── match_in ── CE base ── CE x30 ── CB x30 ── collector ── match_out ── RFOUT
-             │ feed      │ 100 fF cap_cmim at each CB base │
-             │           └──────── pa_core (drawn) ────────┘
+                 VCC ──┬───────────────────────────────────┬──────────── VCC
+                       │ rppd divider, 2 diode cells        │ feed coil
+                       │ 16-cell follower                   │ damped cap_cmim decoupling
+          ┌─ lower row base ── CE x15 ── CB x15 ─┐          │
+RFIN ── match_in                                  ├── collector ── match_out ── RFOUT
+          └─ upper row base ── CE x15 ── CB x15 ─┘
+              │ feed      100 fF cap_cmim at each CB base
+              │           └──────────── pa_core (drawn) ────────────┘
 IREF ── ce_bias (NMOS copy, x20 pre-mirror, two 1 mA reference cells, NMOS range switch)
 RANGE ──┘
 ```
@@ -76,24 +78,50 @@ which set the collector load before the core was drawn, is recorded in `runs/loa
 ![drawn core](doc/pa_core_layout.png)
 
 `layout/pa_core.py` draws the core with klayout.db (`make gds` writes `build/pa_core.gds`), 198.4 by
-50 um. Two mirrored half-arrays of 15 cascode pairs face the collector strap on TopMetal2 in the middle,
-with the CE rows under their TopMetal1 ground straps at the long edges. Each CB cell carries its own
-100 fF decoupling unit whose bottom plate is tied on Metal5 to the emitter stack of the CE cell below it.
-The follower, divider, diode cells, pull-down and the 1 pF follower-base capacitor sit in the middle band.
-The cell pitch of 11.3 um keeps the heating that the centre CB cell receives from the other 59 cells at
-1.84 kK/W, 16 % of its own rth. `signoff/pa_core.toml` holds the core's DRC, LVS and one row on the core
-alone, and the layout fault (one unit's ground tie left open).
+70.4 um. Two mirrored rows of 15 cascode pairs face the collector strap on TopMetal2 in the middle, with
+the CE cells under their TopMetal1 ground straps at the long edges. The number of cascode cells is one
+constant of the script (`CASCODES`). Each row's CE base bus is a Metal2 to Metal4 strap, 4.6 um wide,
+under its ground strap. It is fed at the row's middle column from a base port of its own, a TopMetal1
+island just outside the ground strap, 2.8 pH from the bus and 0.58 Ohm from the farthest CE branch. The
+input match joins the two ports, because a feed across the array put tens of pH in series with a base
+of about 1 Ohm (see the design failures). The collector leaves the middle of its strap over the upper
+row as a TopMetal2 exit 24 um wide (5.8 pH), 0.19 Ohm from the farthest CB riser.
 
-Capacitance extraction cannot see the few pH that decide this circuit's stability, so the script also
-writes `layout/wiring.csv`, the drawn length, width and estimated inductance of every path to VB2 and to
-the CE emitters, from L' = mu0 h / (w + 2 h). The `wiring` testbench inserts these inductors, and the
-core's 0.6 pH ground return in `circuit/pa60.sp`, at twice their estimates into a copy of the schematic
-core. `make margins` records mu to 300 GHz with the table scaled from 0 to 4. At twice the estimates mu
-falls to 0.999 near 258 GHz at fast_cold and stays above 1 elsewhere, and at three and four times it
-falls under 1 between 180 and 260 GHz at the fast corners and at tt.
+Each CB cell carries its own 100 fF decoupling unit whose bottom plate is tied on Metal5 to the emitter
+stack of the CE cell below it. The follower, divider, diode cells, pull-down and the 1 pF follower-base
+capacitor sit in the middle band. The cell pitch of 11.3 um keeps the heating that the centre CB cell
+receives from the other 59 cells at 1.84 kK/W, 16 % of its own rth. `signoff/pa_core.toml` holds the
+core's DRC, LVS and one row on the core alone, and the layout fault (one unit's ground tie left open).
 
-The extracted wiring capacitance is 78 fF on the collector, 89 fF on the CB emitter and 48 fF on the CE
-base. Most of what is left sits in the kit cells, the collector via stacks and the fringe of the straps.
+The extracted wiring capacitance is 93 fF on each base row, 87 fF on the collector and 89 fF on the CB
+emitter. The wide base buses carry most of the base's share.
+
+## Wired view
+
+At 60 GHz every path that carries RF current is a circuit element, and capacitance extraction merges
+each net into one node. The layout script therefore writes `layout/wiring.csv` (generated, committed
+with its generator), with a row for every such path: each CE base's landing and neck, the base buses
+and their port drops, each CB riser, the collector strap and its exit, each decoupling unit's loop, the
+CB base strap and the VB2 hub, the follower and pull-down feeds, the decoupling ties, the emitter stacks
+and the ground straps. Each row gives the path's net, ends, layers, drawn length, width and area, its
+resistance from the kit's typical sheet and cut resistance, and its inductance from L' = mu0 h / (w + 2 h),
+with h the height of the path's middle over the plane that returns its current (the silicon, or a
+TopMetal1 ground strap or plate below it). Mutual inductance is left out.
+
+The `wired_sparam` and `wired_power` testbenches (`bench/wired.py`, `bench/power.py --wired`) insert
+every row as a resistor and an inductor into a copy of the schematic core and place every extracted
+capacitor once between its own two nets. Each end of a capacitor is split over its net's path nodes by
+drawn area, and the pieces of the two ends are paired in order along the array, so no coupling
+capacitor is grounded. A net with no paths keeps its own node. Each run checks that the capacitance
+between every pair of nets equals the extraction's. The wired view is the design's prediction of
+silicon, and the extracted view is what the locked rows judge. `make margins` records mu to 300 GHz in
+the wired view with every inductance of the table and the ground return scaled from 0 to 4
+(`runs/margins/values.txt`).
+
+The matches were fitted by `make fit`: `bench/core_sparam.py` measures the core as a five-port (both base
+rows, collector, supply and bias feed) at every corner in both views, and `fit/matches.py` searches the
+element values for S11 and S22 of at most -8.5 dB in both views, with at least 46 Ohm presented to the
+collector and half of the collector's power reaching the load at 60 GHz.
 
 ## Use
 
@@ -106,7 +134,8 @@ base. Most of what is left sits in the kit cells, the collector via stacks and t
 | `make loadpull` | records the load-pull sweep of the cascode over a lumped Q = 10 tuner in `runs/loadpull/` |
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |
-| `make margins` | records mu to 300 GHz with the wiring table scaled 0 to 4 in `runs/margins/` |
+| `make margins` | records mu to 300 GHz in the wired view with the wiring table scaled 0 to 4 in `runs/margins/` |
+| `make fit` | measures the core's five-port data at every corner in both views and fits the match values |
 | `make mismatch` | records OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot in `runs/mismatch/` |
 | `make crossings` | records the shortest testbenches at the crossings of the specification's ranges in `runs/crossings/` |
 | `make thermal` | records the current share of the cascode cells with each cell heated by its neighbours in `runs/thermal/` |
@@ -133,10 +162,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 | block | file | contents |
 |---|---|---|
-| core (drawn) | `circuit/pa_core.sp` | CE and CB arrays of 30 npn13G2 cells, one instance a cell, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
+| core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
 | CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 100 Ohm ballast; the reference loop is brought out as two ports |
-| input match | `circuit/match_in.sp` | shunt coil at the pad, series cap_cmim, shunt coil to the RF-grounded bias feed |
-| output match | `circuit/match_out.sp` | collector feed coil, 345 Ohm loading, series cap_cmim, shunt coil and 1.5 kOhm at the pad, damped supply decoupling |
+| input match | `circuit/match_in.sp` | shunt coil at the pad, then one branch a core row: series cap_cmim and shunt coil to the RF-grounded bias feed |
+| output match | `circuit/match_out.sp` | collector feed coil, 3.9 kOhm loading, series cap_cmim and coil, shunt cap_cmim, coil and 1.5 kOhm at the pad, damped supply decoupling |
 | top | `circuit/pa60.sp` | connects the blocks, joins the bias loop, and holds the core's ground return (`wire_scale`) |
 | model | `model/pa60.va` | Verilog-A model for system simulation: Rapp AM-AM on a mean-square envelope, supply current Iq + kdc A_out, one parameter set a range |
 
