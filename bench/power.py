@@ -24,8 +24,10 @@ STEPS = 18
 DWELL = 15e-9
 DWELL_IDLE = 3e-9
 
-# A later first drive of the 1 dB steps is tried only when the sweep falls short of 2 dB compression.
-STARTS = (-16.0, -6.0, 4.0)
+# A later first drive of the 1 dB steps is tried only when the sweep falls short of its compression
+# point. From -12 dBm the first sweep reaches 2 dB compression at every corner, and a second costs
+# as much again.
+STARTS = (-12.0, -2.0, 8.0)
 
 
 def deck(folder, name, settings, stop, view=None):
@@ -137,8 +139,8 @@ def main(mode, wired=False):
         gain = power.gain_ss_db(steps)
         op1 = power.compression(steps, 1.0)
         two = power.compression(steps, 2.0)
-        # without a dwell the wired sweep needs no 2 dB point
-        if two is not None or (wired and op1 is not None):
+        # the low range and the wired view have no dwell, so they need no 2 dB point
+        if two is not None or (op1 is not None and (mode == "low" or wired)):
             break
 
     for step in steps:

@@ -18,14 +18,19 @@ curve).
 
 ::
 
-                  VCC ──┬──────────────────────────────┬──────────────── VCC
-                        │ rppd divider, 2 diode cells   │ feed coil, 345 Ohm loading
-                        │ 16-cell follower              │ damped cap_cmim decoupling
-  RFIN ── match_in ── CE base ── CE x30 ── CB x30 ── collector ── match_out ── RFOUT
-               │ feed      │ 100 fF cap_cmim at each CB base │
-               │           └──────── pa_core (drawn) ────────┘
+                   VCC ──┬───────────────────────────────────┬──────────── VCC
+                         │ rppd divider, 2 diode cells        │ feed coil
+                         │ 16-cell follower                   │ damped cap_cmim decoupling
+            ┌─ lower row base ── CE x15 ── CB x15 ─┐          │
+  RFIN ── match_in                                  ├── collector ── match_out ── RFOUT
+            └─ upper row base ── CE x15 ── CB x15 ─┘
+                │ feed      100 fF cap_cmim at each CB base
+                │           └──────────── pa_core (drawn) ────────────┘
   IREF ── ce_bias (NMOS copy, x20 pre-mirror, two 1 mA reference cells, NMOS range switch)
   RANGE ──┘
+
+The core's two rows of cascode cells each have a base port of their own at the row's middle, and the
+input match splits at the pad into one branch a row, so that no base feed crosses the array.
 
 Ports
 -----
@@ -180,7 +185,7 @@ All curves come from the extracted core, at the corners of the electrical table.
 
 .. figure:: pa_core_layout.png
 
-   The drawn core, 198.4 by 50 um.
+   The drawn core, 198.4 by 70.4 um.
 
 Behavioural model
 -----------------

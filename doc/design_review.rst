@@ -75,19 +75,19 @@ run that covers it. "State" says what the project shows today.
      - blocks in silicon
      - Decoupling units beside each group of CB cells with local ground ties, loop inductance estimated
        from the drawn lengths.
-     - ``make margins`` (mu from 1 to 300 GHz with the wiring table scaled 0 to 4, ``runs/margins/``)
-     - recorded: mu 0.999 near 258 GHz at fast_cold at twice the estimates, above 1 at every other
-       corner; under 1 between 180 and 260 GHz at three and four times. The locked band to 120 GHz holds
-       1.11 or more at twice the estimates
+     - ``make margins`` (mu from 1 to 300 GHz in the wired view with the wiring table scaled 0 to 4,
+       ``runs/margins/``)
+     - recorded: mu stays at 1.0028 or more to 300 GHz at every corner and scale, its least at 300 GHz,
+       where the pad's shunt cap leaves the output nearly lossless. The locked band to 120 GHz holds
+       1.0197 or more at twice the estimates (``wired_mu``)
    * - R8
      - A tenth of the output DC block costs only 0.2 to 0.35 dB, so a fault planted there is never caught.
      - blocks CI
      - The circuit faults are the VB2 decoupling left out (caught by ``mu_high``) and the collector feed
        coil's resistor written for Q = 1 (caught by the model's 60 GHz gain).
      - the faults check of ``signoff run``
-     - the VB2 decoupling fault is caught by ``mu_high`` on the extracted core. The feed-coil fault takes
-       6.1 dB at slow_hot and leaves 8.51 dB of model gain, so ``model_gain`` does not catch it; it stands
-       in the pending list as a missed case
+     - both caught: the VB2 decoupling fault by ``mu_high`` on the extracted core (0.33 at fast_cold), and
+       the feed-coil fault by ``model_gain`` (6.67 dB at slow_hot with the refitted output network)
    * - R9
      - Q = 10 coils lose 1.0 to 1.4 dB at the collector and 2.2 to 3.2 dB at the input, so S21 at
        slow_hot falls to about 8 dB.

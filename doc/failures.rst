@@ -173,8 +173,10 @@ Feed-coil fault not caught by the model's gain
 
 The collector feed coil's resistor written for Q = 1 (15.2 Ohm) was planned to take about 7 dB of gain,
 below the 8 dB of the specification at slow_hot. On the extracted core it takes 6.1 dB, and the model's
-gain at slow_hot reads 8.51 dB, so model_gain still passes and the fault is not caught. The design keeps
-its gain margin, and the fault stands in the pending list as a missed case.
+gain at slow_hot reads 8.51 dB, so model_gain still passes and the fault is not caught. The design kept
+its gain margin, and the fault stood in the pending list as a missed case. The output network refitted
+for the redrawn core leans harder on the feed coil's resonance, and the same fault now leaves 6.67 dB of
+model gain at slow_hot, below the 8 dB row, so it is caught.
 
 Two fault builds drawing the core at once
 -----------------------------------------

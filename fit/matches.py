@@ -334,8 +334,9 @@ class Model:
             found[("network", "efficiency")] = np.array([self.target + 100 * (self.efficiency_floor - self.efficiency(x))])
         return found
 
-    # share of the collector's 60 GHz power that reaches the 50 Ohm load, typical passives
-    def efficiency(self, x):
+    # the output network at 60 GHz with typical passives: the pad's admittance, the series arm's
+    # impedance and the admittance that the feed coil, the loading and the arm present to the collector
+    def output_network(self, x):
         _, _, _, lfeed, rload, cblk_out, lout, cpad, lser = x
         omega = 2 * math.pi * F0
         jw = 1j * omega
@@ -347,24 +348,17 @@ class Model:
         width = self.matches.load_width
         total = (1 / arm_z + 1 / coil(omega, lfeed * 1e-12) + 1 / rppd_ohm(SHEET["typ"], width, rload)
                  + jw * (match_out["cwcoll"] + rppd_end(width, rload)))
+        return pad_y, arm_z, total
+
+    # share of the collector's power that reaches the 50 Ohm load
+    def efficiency(self, x):
+        pad_y, arm_z, total = self.output_network(x)
         pad_power = abs(1 / arm_z) ** 2 * (1 / pad_y).real
         return float(pad_power * (1 / Z0) / pad_y.real / total.real)
 
-    # parallel resistance that the feed coil, the loading and the output network present to the
-    # collector at 60 GHz with typical passives, the load that the load-pull sweep sets
+    # parallel resistance presented to the collector, the load that the load-pull sweep sets
     def presented_ohm(self, x):
-        _, _, _, lfeed, rload, cblk_out, lout, cpad, lser = x
-        omega = 2 * math.pi * F0
-        jw = 1j * omega
-        match_out = self.matches.match_out
-        pad = match_out["xrpad"]
-        pad_y = (1 / rppd_ohm(SHEET["typ"], pad["w"], pad["l"]) + jw * (match_out["cwout"] + rppd_end(pad["w"], pad["l"]))
-                 + 1 / coil(omega, lout * 1e-12) + 1 / cmim(omega, cmim_farad(CAP_AREA["typ"], cpad)) + 1 / Z0)
-        arm = 1 / (cmim(omega, cmim_farad(CAP_AREA["typ"], cblk_out)) + coil(omega, lser * 1e-12) + 1 / pad_y)
-        width = self.matches.load_width
-        total = (arm + 1 / coil(omega, lfeed * 1e-12) + 1 / rppd_ohm(SHEET["typ"], width, rload)
-                 + jw * (match_out["cwcoll"] + rppd_end(width, rload)))
-        return float(1 / total.real)
+        return float(1 / self.output_network(x)[2].real)
 
     def least_gain(self, x):
         return float(np.min(self.figures(x)[2]))

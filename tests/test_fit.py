@@ -71,3 +71,16 @@ def test_coil_resistor_follows_q(tmp_path):
     (tmp_path / "match_out.sp").write_text(re.sub(r"(?m)^rfeed feed_q vcc \S+", "rfeed feed_q vcc 15.2", text))
     with pytest.raises(ValueError, match="rfeed"):
         matches.Matches.read(tmp_path)
+
+
+def test_output_network_reduces_to_the_pad_resistor_and_the_load():
+    # coils and caps pushed to opens and shorts, so 50 Ohm, the 1.5 kOhm pad resistor and the series
+    # cap's own 55 mOhm remain
+    model = matches.Model.__new__(matches.Model)
+    model.matches = matches.Matches.read()
+    pad = model.matches.match_out["xrpad"]
+    pad_ohm = matches.rppd_ohm(matches.SHEET["typ"], pad["w"], pad["l"])
+    x = [0, 0, 0, 1e9, 1e9, 1e4, 1e9, 1e-4, 1e-9]
+    shunt = 1 / (1 / 50 + 1 / pad_ohm)
+    assert model.presented_ohm(x) == pytest.approx(shunt + matches.CAP_SERIES, rel=1e-4)
+    assert model.efficiency(x) == pytest.approx(pad_ohm / (pad_ohm + 50) * shunt / (shunt + matches.CAP_SERIES), rel=1e-4)
