@@ -32,46 +32,31 @@ matches and the CE bias are schematic blocks with the kit's models. The stabilit
 samples at tt. The model rows come from the Verilog-A model, fitted at each corner to that run's own
 transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and max of every row.
 
-| figure | bench | worst | where | tt | limit |
-|---|---|---|---|---|---|
-| transducer gain at 60 GHz, high range | power_high | 14.5 dB | slow_hot | 17.7 dB | at least 8 dB |
-| S21, 57 to 66 GHz, least | sparam | 13.4 dB | slow_hot | 17.1 dB | at least 8 dB |
-| S11, 57 to 66 GHz, largest | sparam | -9.99 dB | slow_hot | -11.5 dB | at most -8 dB |
-| S22, 57 to 66 GHz, largest | sparam | -8.20 dB | fast_cold | -9.17 dB | at most -8 dB |
-| OP1dB at 60 GHz, high range | power_high | 10.3 dBm | slow_hot | 11.9 dBm | at least 8 dBm |
-| PAE at OP1dB, high range | power_high | **8.65 %, missed** | slow_hot | 10.9 % | at least 10 % |
-| mu, 1 to 120 GHz, high range | sparam | 1.026 | fast_cold, 2.85 V | | above 1 |
-| mu, 1 to 120 GHz, low range | sparam | 1.028 | fast_cold, 3.0 V | | above 1 |
-| mu with the wiring table at twice its estimates (schematic core) | wiring | 1.110 | fast_cold | 1.132 | above 1 |
-| bias loop phase margin, both ranges | bias_loop | 68.9 deg | fast_hot | 70.2 deg | at least 45 deg |
-| transducer gain at 60 GHz, low range | power_low | 12.1 dB | slow_hot | 15.3 dB | at least 5 dB |
-| OP1dB at 60 GHz, low range | power_low | 7.0 dBm | slow_cold | 11.0 dBm | at least 3 dBm |
-| VB2 shift, idle to 2 dB compression | power_high | 10.6 mV | fast_hot | | at most 30 mV |
-| idle DC power, high range | dc | 126.1 mW | tt, sample 10 | | at most 180 mW |
-| low-range over high-range DC power | dc | 0.625 | tt, sample 3 | | at most 0.65 |
-| core current, high range | dc | 27.7 to 34.8 mA | tt, ten samples | | 24 to 38 mA |
-| core current, low range | dc | 14.2 to 17.1 mA | tt, ten samples | | 12 to 19 mA |
-| model against transistors, 60 GHz gain up to 1 dB compression | model | 0.43 dB | fast_cold, low range | 0.09 dB | at most 0.5 dB |
-| model small-signal gain, high range | model | 14.6 dB | slow_hot | 17.8 dB | at least 8 dB |
-| Psat, model (stretch) | model | | | 17.6 dBm | at least 14 dBm |
-| peak PAE, model (stretch) | model | | | 20.7 % | at least 20 % |
+| figure | extracted view (bench, worst, where) | wired view (bench, worst, where) | limit |
+|---|---|---|---|
+| transducer gain at 60 GHz, high range | power_high, 13.4 dB, slow_hot | | at least 8 dB |
+| S21, 57 to 66 GHz, least | sparam, 12.5 dB, slow_hot | wired_sparam, 10.4 dB, slow_hot | at least 8 dB |
+| S11, 57 to 66 GHz, largest | sparam, -9.48 dB, fast_cold | wired_sparam, -8.71 dB, slow_hot | at most -8 dB |
+| S22, 57 to 66 GHz, largest | sparam, -8.79 dB, fast_cold | wired_sparam, -8.78 dB, slow_hot | at most -8 dB |
+| OP1dB at 60 GHz, high range | power_high, 9.71 dBm, slow_hot | wired_power, 9.48 dBm, slow_hot | at least 8 dBm |
+| PAE at OP1dB, high range | power_high, **7.47 %, missed**, slow_hot | wired_power, **7.70 %, missed**, slow_hot | at least 10 % |
+| mu, 1 to 120 GHz | sparam, 1.0215 high, 1.0216 low, slow_hot 2.85 V | wired_sparam at twice the table, 1.0197, slow_cold | above 1 |
+| bias loop phase margin, both ranges | bias_loop, 69.5 deg, fast_hot | not run | at least 45 deg |
+| transducer gain at 60 GHz, low range | power_low, 10.7 dB, slow_hot | not run | at least 5 dB |
+| OP1dB at 60 GHz, low range | power_low, 6.33 dBm, slow_cold | not run | at least 3 dBm |
+| VB2 shift, idle to 2 dB compression | power_high, 14.8 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
+| idle DC power, high range | dc, 122.3 mW, tt sample 4 | not run | at most 180 mW |
+| low-range over high-range DC power | dc, 0.631, tt sample 7 | not run | at most 0.65 |
+| core current, high and low range | dc, 27.9 to 33.7 mA and 15.2 to 17.4 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
+| model against transistors, gain up to 1 dB compression | model, 0.42 dB, tt | | at most 0.5 dB |
+| model small-signal gain, high range | model, 13.4 dB, slow_hot | | at least 8 dB |
+| Psat and peak PAE, model (stretch) | model, 16.1 dBm and 16.3 %, tt | | 14 dBm, 20 % |
 
-PAE at OP1dB misses at slow_hot and slow_cold (9.35 %). The drawn core carries more collector
-capacitance than the first cut's estimates, and the 345 Ohm of collector loading that holds S22 across
-the band at every corner leaves the stage current-limited at OP1dB. The row is open in
-`signoff/pending` with its attempts in `doc/failures.rst`. The low-range OP1dB reads high at the fast
-corners, because the voltage-fed CE bias lets the core current rise with drive before the gain falls.
-
-The model's peak PAE reads above the transistors' own (19.0 % at tt over the sweep to +8 dBm), because
-its supply current is a line in the output amplitude and the transistors' current rises faster in deep
-compression. The collector feed coil's resistor written for Q = 1, a planted fault, leaves 8.51 dB of
-model gain at slow_hot and is not caught by the 8 dB row, so it stands in `signoff/pending`. The macro
-has no logic, so no logic testbench, flow or logic fault applies. `make release` (`runs/release/`) reads SIGNOFF PASS for
-pa_core and SIGNOFF FAIL for pa60, on PAE at OP1dB and the feed-coil fault.
-
-The dc testbench at tt (`signoff sim signoff/pa60.toml dc --corner tt`, extracted core) reads VB2 at
-1.65 V, the CB emitter at 0.79 V and the hottest junction at 52 C. The load-pull sweep of the first cut,
-which set the collector load before the core was drawn, is recorded in `runs/loadpull/`.
+Every figure comes from the clean-clone `.ci/run` of this revision (`signoff run signoff/pa60.toml`,
+extracted core, or the wired view of `bench/wired.py`). PAE at OP1dB misses in both views and stands in
+`signoff/pending`, as does the peak-PAE stretch row's shortfall (printed, gates nothing). All four
+planted faults are caught, the end-fed base bus by `wired_s11` (-3.3 dB). The clean-clone CI took
+2727 s of wall time on 8 cores, over the 30-minute aim, and that is open in the pending list.
 
 ## Layout
 
