@@ -131,11 +131,15 @@ def main():
               f"kdc {1e3 * values[f'kdc_{rng}']:.3f} mA/V; largest gain error {errors[rng]:.3f} dB")
 
     high = modelled["high"]
+    one = power.compression(high, 1.0)
+    if one is None:
+        sys.exit("model: the model's own sweep never reached 1 dB compression")
     print(f"gain_error_db = {max(errors.values()):.4f}")
     print(f"gain_error_high_db = {errors['high']:.4f}")
     print(f"gain_error_low_db = {errors['low']:.4f}")
     print(f"gain_db = {power.gain_ss_db(high):.4f}")
     print(f"gain_low_db = {power.gain_ss_db(modelled['low']):.4f}")
+    print(f"op1db_dbm = {one.pout_dbm:.4f}")
     print(f"psat_dbm = {max(s.pout_dbm for s in high):.4f}")
     print(f"pae_peak_pct = {max(s.pae_pct for s in high):.4f}")
     # the transistors' own figures over their shorter sweep, for comparison

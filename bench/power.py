@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import power  # noqa: E402
+from measure import power, stages  # noqa: E402
 
 F0 = 60e9
 IREF = 100e-6
@@ -36,8 +37,10 @@ def deck(folder, name, settings, stop, view=None):
     body = [line for line in body if not line.startswith(".param vdd=")]
 
     text = "\n".join(body)
-    if view is None:
+    if view is None or view == "stages":
         text = text.replace(".include ../circuit/pa60.sp", f'.include "{ROOT}/circuit/pa60.sp"')
+        if view == "stages":
+            text = stages_deck(text)
     else:
         text = wired_deck(text, view)
     text = re.sub(r"(?m)^\.param range_level=.*$", ".param " + " ".join(f"{key}={value}" for key, value in settings.items()), text)
@@ -75,6 +78,20 @@ def wired_view():
     return module.wired_view(1)
 
 
+# The stage record saves the nodes along the signal path as well: the CE base row, the bias feed, the
+# CE collector (mid), VB2 and the collector.
+def stages_deck(text):
+    probes = "v(xdut.base_lower) v(xdut.feed) v(xdut.xcore.mid) v(xdut.xcore.vb2) v(xdut.coll)"
+    for old, new in ((" v(xdut.xcore.vb2) v(xdut.coll)\n", f" {probes}\n"),
+                     ("let coll = v(xdut.coll)\n", "let coll = v(xdut.coll)\nlet base = v(xdut.base_lower)\n"
+                      "let feed = v(xdut.feed)\nlet mid = v(xdut.xcore.mid)\n"),
+                     (" icc vb2 coll", " icc vb2 coll base feed mid")):
+        if text.count(old) != 1:
+            sys.exit(f"power: power.sp no longer holds {old.strip()!r} once")
+        text = text.replace(old, new)
+    return text
+
+
 # ngspice on a deck that writes NAME.txt, where NAME is the deck's stem
 def run(folder, path, stop):
     name = path.stem
@@ -97,9 +114,11 @@ def sweep(folder, level, start, vdd, view=None):
     settings = {"range_level": level, "f0": F0, "tidle": IDLE, "tstep": STEP, "pfirst": SMALL,
                 "pstart": start, "pstep": 1, "nstep": STEPS, "pdwell": -200}
     stop = IDLE + (STEPS + 1) * STEP
-    prefix = "sweep" if view is None else "wired_sweep"
+    prefix = {None: "sweep", "stages": "stages_sweep"}.get(view, "wired_sweep")
     data = simulate(folder, f"{prefix}{start:+.0f}", settings, stop, view)
     windows = [(IDLE + k * STEP + SETTLE, IDLE + (k + 1) * STEP) for k in range(STEPS + 1)]
+    if view == "stages":
+        return power.analyse(data, windows, F0, vdd, IREF), stages.stages(data, windows, F0)
     return power.analyse(data, windows, F0, vdd, IREF)
 
 
@@ -121,6 +140,52 @@ def vcb_peak(data, start, stop):
     if not inside.any():
         raise ValueError(f"no sample from {start:g} to {stop:g} s")
     return float(np.max(data["coll"][inside] - data["vb2"][inside]))
+
+
+def stage_record(folder, vdd):
+    level = os.environ["SIGNOFF_VLOGIC"]
+    for start in STARTS:
+        steps, found = sweep(folder, level, start, vdd, "stages")
+        op1 = power.compression(steps, 1.0)
+        if op1 is not None:
+            break
+    else:
+        sys.exit("power: the stage sweep never reached 1 dB compression")
+
+    print("# available  out    gain  | stage gains change from the smallest step (dB):"
+          " input  CE    CB    output | CE base  feed   mid    VB2    coll  (mean V) | coll amp  coll min"
+          "  CB vcb min  CE vbc max (V) | supply mA")
+    first = found[0]
+    for step, stage in zip(steps, found):
+        change = [stage.ratio_db[label] - first.ratio_db[label] for label, *_ in stages.RATIOS]
+        levels = " ".join(f"{stage.mean[name]:6.3f}" for name in stages.NODES)
+        print(f"# {step.pavs_dbm:7.2f} {step.pout_dbm:6.2f} {step.gain_db:6.2f} | "
+              + " ".join(f"{value:6.2f}" for value in change)
+              + f" | {levels} | {stage.amplitude['coll']:6.3f} {stage.coll_min:6.3f} {stage.cb_vcb_min:7.3f}"
+              f" {stage.ce_vbc_max:7.3f} | {1e3 * step.icc_a:6.2f}")
+
+    shares = stages.shares_db(found, [step.pavs_dbm for step in steps], op1.pavs_dbm)
+    print(f"op1db_dbm = {op1.pout_dbm:.4f}")
+    print(f"pae_op1db_pct = {op1.pae_pct:.4f}")
+    for label, value in shares.items():
+        print(f"{label.replace(' ', '_').lower()}_share_db = {value:.4f}")
+    print(f"# source of the compression at OP1dB: {stages.source(shares)}")
+    return 0
+
+
+# The dwell serves only the VB2 shift row, which is judged at its own temperature and supply, so
+# the other runs skip its 18 ns.
+def shift_condition(path=ROOT / "signoff" / "pa60.limits.toml"):
+    with open(path, "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["figure"] == "power_high.vb_shift_mv"]
+    if len(rows) != 1:
+        sys.exit(f"power: {path.name} holds {len(rows)} rows on power_high.vb_shift_mv, expected one")
+    at = rows[0].get("at", {})
+    here = {"temp": float(os.environ["SIGNOFF_TEMP"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+    unknown = sorted(set(at) - set(here))
+    if unknown:
+        sys.exit(f"power: the VB2 shift row is set at {', '.join(unknown)}, which this testbench cannot read")
+    return all(abs(here[key] - float(value)) < 1e-6 for key, value in at.items())
 
 
 def main(mode, wired=False):
@@ -152,7 +217,7 @@ def main(mode, wired=False):
         return 0
     print(f"op1db_dbm = {op1.pout_dbm:.4f}")
     print(f"pae_op1db_pct = {op1.pae_pct:.4f}")
-    if mode == "low" or two is None or wired:
+    if mode == "low" or two is None or wired or not shift_condition():
         return 0
 
     shift, late, peak = dwell(folder, level, two.pavs_dbm, vdd)
@@ -164,4 +229,6 @@ def main(mode, wired=False):
 
 
 if __name__ == "__main__":
+    if "--stages" in sys.argv[2:]:
+        sys.exit(stage_record(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])))
     sys.exit(main(sys.argv[1], "--wired" in sys.argv[2:]))

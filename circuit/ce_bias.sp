@@ -28,13 +28,13 @@ xrshift shift coll gnd rppd w=2u l=0.7u  ; 125 ohm
 * reference cells
 * two cells a range, each a separate instance with its own base resistor, so the reference averages two area draws
 xqref1 coll base_ref1 gnd gnd npn13G2 Nx=1  ; 1 ma, the core's density
-xrref1 line base_ref1 gnd rppd w=0.5u l=5.74u  ; 3.09 kohm, about 30 times ballast plus base coil
+xrref1 line base_ref1 gnd rppd w=0.5u l=2.21u  ; 1.29 kohm, about 30 times ballast plus base coil
 xqref2 coll base_ref2 gnd gnd npn13G2 Nx=1  ; same as xqref1
-xrref2 line base_ref2 gnd rppd w=0.5u l=5.74u  ; same as xrref1
+xrref2 line base_ref2 gnd rppd w=0.5u l=2.21u  ; same as xrref1
 xqlow1 coll base_low1 gnd gnd npn13G2 Nx=1  ; shares the 2 ma in the low range, 0.5 ma per cell
-xrlow1 line base_low1 gnd rppd w=0.5u l=5.74u  ; same as xrref1
+xrlow1 line base_low1 gnd rppd w=0.5u l=2.21u  ; same as xrref1
 xqlow2 coll base_low2 gnd gnd npn13G2 Nx=1  ; same as xqlow1
-xrlow2 line base_low2 gnd rppd w=0.5u l=5.74u  ; same as xrref1
+xrlow2 line base_low2 gnd rppd w=0.5u l=2.21u  ; same as xrref1
 
 * range switch
 * range high pulls the xqlow bases about 0.3 v below the line, the on-resistance only shifts that level
@@ -44,6 +44,6 @@ xnoff off range gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3e-12 ad=3.8e-12 ps
 xrpull range gnd gnd rppd w=0.5u l=78u  ; 40 kohm, an open pin selects the low range
 
 * ballast to the core
-xrfeed line feed gnd rppd w=3u l=0.89u  ; 100 ohm
+xrfeed line feed gnd rppd w=8u l=0.96u  ; 40 ohm, low enough that the rectified base current leaves the base level put
 
 .ends ce_bias

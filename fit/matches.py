@@ -316,6 +316,10 @@ class Model:
         return db(s[..., 0, 0]), db(s[..., 1, 1]), db(s[..., 1, 0])
 
     @property
+    def group_names_reflection(self):
+        return [name for name in self.group_names if name[0] != "network"]
+
+    @property
     def group_names(self):
         names = [(view, port) for view in dict.fromkeys(view for view, _ in self.labels) for port in ("s11", "s22")]
         return (names + ([("network", "load")] if self.load_floor else [])
@@ -349,6 +353,33 @@ class Model:
         total = (1 / arm_z + 1 / coil(omega, lfeed * 1e-12) + 1 / rppd_ohm(SHEET["typ"], width, rload)
                  + jw * (match_out["cwcoll"] + rppd_end(width, rload)))
         return pad_y, arm_z, total
+
+    # each element's share of the collector's 60 GHz power with typical passives, from the collector
+    # voltage: the feed coil and the loading at the collector, the series arm's current, the pad's voltage
+    def shares(self, x):
+        _, _, _, lfeed, rload, cblk_out, lout, cpad, lser = x
+        omega = 2 * math.pi * F0
+        pad_y, arm_z, total = self.output_network(x)
+        match_out = self.matches.match_out
+        pad = match_out["xrpad"]
+        arm = 1 / arm_z
+        pad_v = arm / pad_y
+
+        def through(impedance, volts):
+            current = volts / impedance
+            return abs(current) ** 2 * impedance.real
+
+        found = {
+            "lfeed": through(coil(omega, lfeed * 1e-12), 1.0),
+            "xrload": 1 / rppd_ohm(SHEET["typ"], self.matches.load_width, rload),
+            "xcblk": abs(arm) ** 2 * CAP_SERIES,
+            "lser": abs(arm) ** 2 * coil(omega, lser * 1e-12).real,
+            "xrpad": abs(pad_v) ** 2 / rppd_ohm(SHEET["typ"], pad["w"], pad["l"]),
+            "lout": through(coil(omega, lout * 1e-12), pad_v),
+            "xcpad": through(cmim(omega, cmim_farad(CAP_AREA["typ"], cpad)), pad_v),
+            "load": abs(pad_v) ** 2 / Z0,
+        }
+        return {name: value / total.real for name, value in found.items()}
 
     # share of the collector's power that reaches the 50 Ohm load
     def efficiency(self, x):
@@ -453,6 +484,39 @@ def least_loading(goal, x, steps, iterations):
     return best
 
 
+# the most efficient network: the load's share of the collector power at 60 GHz is maximised with every
+# reflection at the target, the collector load at its floor and the least S21 at its floor; the loading
+# is free here, since its loss counts against the share
+ALL = list(range(len(FREE)))
+ALL_BOUNDS = [FREE[k][2:] for k in ALL]
+
+
+def most_efficient(goal, x, gain_floor, iterations):
+    model = goal.model
+
+    def shortfall(y):
+        trial = np.clip(y, *np.transpose(ALL_BOUNDS))
+        reflection = max(float(np.max(goal.values(trial, goal.model.group_names_reflection))) - goal.target, 0)
+        load = max(model.load_floor - model.presented_ohm(trial), 0) if model.load_floor else 0
+        gain = max(gain_floor - model.least_gain(trial), 0)
+        return reflection + 0.2 * load + gain
+
+    found = optimize.differential_evolution(lambda y: -model.efficiency(y) + 2 * shortfall(y), ALL_BOUNDS,
+                                            seed=SEED, maxiter=iterations, popsize=12, tol=1e-8, polish=False,
+                                            x0=np.clip(np.asarray(x, dtype=float), *np.transpose(ALL_BOUNDS)))
+    constraints = [{"type": "ineq", "fun": lambda y: goal.target - goal.values(y, model.group_names_reflection)},
+                   {"type": "ineq", "fun": lambda y: model.figures(y)[2].ravel() - gain_floor}]
+    if model.load_floor:
+        constraints.append({"type": "ineq", "fun": lambda y: model.presented_ohm(y) - model.load_floor})
+    polished = optimize.minimize(lambda y: -model.efficiency(y), found.x, method="SLSQP", constraints=constraints,
+                                 bounds=ALL_BOUNDS, options={"maxiter": 300, "ftol": 1e-10})
+    best = found.x
+    for candidate in (polished.x,):
+        if shortfall(candidate) <= 1e-6 and (shortfall(best) > 1e-6 or model.efficiency(candidate) > model.efficiency(best)):
+            best = candidate
+    return np.clip(best, *np.transpose(ALL_BOUNDS))
+
+
 def report(goal, x):
     print(f"# rload l {x[LOAD]:6.3f} um: open {goal.objective(x):7.3f} dB, held {goal.excess(x) + goal.target:7.3f} dB",
           flush=True)
@@ -516,6 +580,12 @@ def table(model, x):
     return lines
 
 
+def collector(model, x):
+    print(f"# collector load at 60 GHz: {model.presented_ohm(x):.1f} Ohm, {100 * model.efficiency(x):.1f} % of its power to the load")
+    print("# share of the collector's 60 GHz power, typical passives: "
+          + ", ".join(f"{name} {100 * value:.1f} %" for name, value in model.shares(x).items()))
+
+
 def load_sets(views, more=()):
     sets = []
     for view, folder in views:
@@ -543,6 +613,10 @@ def main(argv=None):
                         help="least parallel resistance presented to the collector at 60 GHz")
     parser.add_argument("--efficiency-floor", type=float, default=0.0, metavar="SHARE",
                         help="least share of the collector's 60 GHz power that reaches the load")
+    parser.add_argument("--efficiency", action="store_true",
+                        help="maximise the load's share of the collector power with the reflections at the target")
+    parser.add_argument("--gain-floor", type=float, default=9.0, metavar="DB",
+                        help="least S21 in every view and corner, with --efficiency")
     parser.add_argument("--corners", nargs="+", default=[], metavar="TOML",
                         help="more corners, such as the crossings, whose core data lie in the same folders")
     args = parser.parse_args(argv)
@@ -556,17 +630,20 @@ def main(argv=None):
     print("# netlist values")
     print("\n".join(sizes(x, matches.load_width)))
     print("\n".join(table(model, x)))
-    print(f"# collector load at 60 GHz: {model.presented_ohm(x):.1f} Ohm, {100 * model.efficiency(x):.1f} % of its power to the load")
+    collector(model, x)
     if args.check:
         return 0
 
-    x = least_loading(goal, x, args.steps, args.iterations)
-    x = rounded(goal, most_gain(goal, x))
+    if args.efficiency:
+        x = np.round(most_efficient(goal, x, args.gain_floor, args.iterations), 2)
+    else:
+        x = least_loading(goal, x, args.steps, args.iterations)
+        x = rounded(goal, most_gain(goal, x))
 
     print("# fitted values")
     print("\n".join(sizes(x, matches.load_width)))
     print("\n".join(table(model, x)))
-    print(f"# collector load at 60 GHz: {model.presented_ohm(x):.1f} Ohm, {100 * model.efficiency(x):.1f} % of its power to the load")
+    collector(model, x)
     for (view, port), values in model.groups(x).items():
         print(f"{view}_{port}_max_db = {np.max(values):.3f}")
     print(f"s21_min_db = {model.least_gain(x):.3f}")

@@ -148,7 +148,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | block | file | contents |
 |---|---|---|
 | core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
-| CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 100 Ohm ballast; the reference loop is brought out as two ports |
+| CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 40 Ohm ballast; the reference loop is brought out as two ports |
 | input match | `circuit/match_in.sp` | shunt coil at the pad, then one branch a core row: series cap_cmim and shunt coil to the RF-grounded bias feed |
 | output match | `circuit/match_out.sp` | collector feed coil, 3.9 kOhm loading, series cap_cmim and coil, shunt cap_cmim, coil and 1.5 kOhm at the pad, damped supply decoupling |
 | top | `circuit/pa60.sp` | connects the blocks, joins the bias loop, and holds the core's ground return (`wire_scale`) |
