@@ -491,12 +491,18 @@ ALL = list(range(len(FREE)))
 ALL_BOUNDS = [FREE[k][2:] for k in ALL]
 
 
+# the search holds the reflections a little under the target, so that rounding to the netlist's
+# steps does not take them past it
+ROUNDING_DB = 0.03
+
+
 def most_efficient(goal, x, gain_floor, iterations):
     model = goal.model
+    target = goal.target - ROUNDING_DB
 
     def shortfall(y):
         trial = np.clip(y, *np.transpose(ALL_BOUNDS))
-        reflection = max(float(np.max(goal.values(trial, goal.model.group_names_reflection))) - goal.target, 0)
+        reflection = max(float(np.max(goal.values(trial, model.group_names_reflection))) - target, 0)
         load = max(model.load_floor - model.presented_ohm(trial), 0) if model.load_floor else 0
         gain = max(gain_floor - model.least_gain(trial), 0)
         return reflection + 0.2 * load + gain
@@ -504,16 +510,15 @@ def most_efficient(goal, x, gain_floor, iterations):
     found = optimize.differential_evolution(lambda y: -model.efficiency(y) + 2 * shortfall(y), ALL_BOUNDS,
                                             seed=SEED, maxiter=iterations, popsize=12, tol=1e-8, polish=False,
                                             x0=np.clip(np.asarray(x, dtype=float), *np.transpose(ALL_BOUNDS)))
-    constraints = [{"type": "ineq", "fun": lambda y: goal.target - goal.values(y, model.group_names_reflection)},
+    constraints = [{"type": "ineq", "fun": lambda y: target - goal.values(y, model.group_names_reflection)},
                    {"type": "ineq", "fun": lambda y: model.figures(y)[2].ravel() - gain_floor}]
     if model.load_floor:
         constraints.append({"type": "ineq", "fun": lambda y: model.presented_ohm(y) - model.load_floor})
     polished = optimize.minimize(lambda y: -model.efficiency(y), found.x, method="SLSQP", constraints=constraints,
                                  bounds=ALL_BOUNDS, options={"maxiter": 300, "ftol": 1e-10})
-    best = found.x
-    for candidate in (polished.x,):
-        if shortfall(candidate) <= 1e-6 and (shortfall(best) > 1e-6 or model.efficiency(candidate) > model.efficiency(best)):
-            best = candidate
+    best, candidate = found.x, polished.x
+    if shortfall(candidate) <= 1e-6 and (shortfall(best) > 1e-6 or model.efficiency(candidate) > model.efficiency(best)):
+        best = candidate
     return np.clip(best, *np.transpose(ALL_BOUNDS))
 
 

@@ -84,3 +84,23 @@ def test_output_network_reduces_to_the_pad_resistor_and_the_load():
     shunt = 1 / (1 / 50 + 1 / pad_ohm)
     assert model.presented_ohm(x) == pytest.approx(shunt + matches.CAP_SERIES, rel=1e-4)
     assert model.efficiency(x) == pytest.approx(pad_ohm / (pad_ohm + 50) * shunt / (shunt + matches.CAP_SERIES), rel=1e-4)
+
+
+def test_shares_of_the_collector_power():
+    # the same reduced network: the pad resistor and the load split the power that passes the series
+    # cap's 55 mOhm, and a 40 pH feed coil at Q = 10 takes its own share at the collector
+    model = matches.Model.__new__(matches.Model)
+    model.matches = matches.Matches.read()
+    pad = model.matches.match_out["xrpad"]
+    pad_ohm = matches.rppd_ohm(matches.SHEET["typ"], pad["w"], pad["l"])
+    x = [0, 0, 0, 40.0, 1e9, 1e4, 1e9, 1e-4, 1e-9]
+    shares = model.shares(x)
+    assert sum(shares.values()) == pytest.approx(1.0, abs=1e-9)
+    assert shares["load"] == pytest.approx(model.efficiency(x), rel=1e-9)
+    assert shares["xrpad"] / shares["load"] == pytest.approx(50 / pad_ohm, rel=1e-6)
+
+    omega = 2 * math.pi * matches.F0
+    feed = 1 / (1j * omega * 40e-12 + omega * 40e-12 / matches.Q)
+    arm = 1 / (matches.CAP_SERIES + 1 / (1 / 50 + 1 / pad_ohm))
+    assert shares["lfeed"] == pytest.approx(feed.real / (feed.real + arm.real), rel=1e-3)
+    assert shares["lser"] == pytest.approx(0.0, abs=1e-9)
