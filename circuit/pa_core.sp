@@ -4,7 +4,7 @@
 
 * cascode cells, one instance a cell for its own mismatch draw and thermal node
 * cells 1 to 15 form the lower row and 16 to 30 the upper, each row with its own base port
-* each cell carries about 1.2 mA, near the peak-fT density. The CB device swings past BVceo on a stiff base,
+* each cell carries about 1 mA, near the peak-fT density. The CB device swings past BVceo on a stiff base,
 * and its 100 fF decoupling unit (8.1 um square) sits over it with its own tie to the CE emitter below
 xce1 mid base_lower gnd gnd npn13G2 Nx=1
 xcb1 coll vb2 mid gnd npn13G2 Nx=1

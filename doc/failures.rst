@@ -186,3 +186,53 @@ library writes and removes one fixed file in /tmp (``via_stack_code_pre.py``), s
 failed and the feed-coil fault's build was refused. The feed-coil patch leaves the drawn core alone, and
 its build now only compiles the model. The library takes that folder from the temporary directory, so ``make gds``
 now gives each run a folder of its own, and the two layout faults build side by side.
+
+Soft compression from the CE base feed and the CB knee
+------------------------------------------------------
+
+On the centre-fed core the gain at slow_hot fell 1.2 dB by 10.2 dBm out while the stage went on to
+13.7 dBm, and PAE at OP1dB read 7.47 %. ``make compression`` (``runs/compression/``) prints the gain of
+each stage, the DC levels and the headroom of both devices against drive. It showed two causes. The
+rectified base current of the core dropped 6 mV across the 100 Ohm ballast of the CE bias, so the core
+current rose only from 38 to 41 mA up to OP1dB and the CE stage compressed on its own current. At OP1dB the
+collector trough reached VB2 (1.57 V), so the CB device was at its knee, and the collector amplitude was
+1.24 V of 1.28 V of room. Each lever was run with the compression testbench at slow_hot on the extracted
+core.
+
+* Ballast 25 Ohm, with the reference cells' base resistors scaled to keep the base-current
+  compensation: PAE at OP1dB 8.03 %, OP1dB 10.0 dBm. The bias loop's phase margin fell to 43.9 degrees in
+  the low range at fast_hot, under the 45 degrees of its row.
+* Ballast 40 Ohm: 8.05 %, OP1dB 10.13 dBm, phase margin 52.1 degrees at fast_hot. This was kept.
+* Ballast 10 Ohm: phase margin 34.6 degrees at slow_hot, not run further.
+* Idle current 20 % lower (x16 mirror): 7.46 %, because the CE stage then reaches its current limit first.
+* Idle current 20 % higher (x24 mirror): 8.59 %, and 8.54 % with the matches refitted for it. The wired
+  view then read 7.57 % at slow_hot, against 8.19 % at the x20 mirror. The cause was not run down. The
+  x20 mirror was kept, which also keeps the junction budget.
+* VB2 about 60 mV lower (upper divider units 22 % longer), on the schematic core: no gain in OP1dB or
+  PAE, and the CE collector trough came closer to the CE base. The divider was left as drawn.
+
+PAE at OP1dB with the efficient output network
+----------------------------------------------
+
+The output network was refitted (``make fit``, ``runs/fit/values.txt``) for the most collector power
+reaching the load at 60 GHz, with S11 and S22 at -9 dB or better in both views at every corner, S21 of at
+least 9 dB and at least 42 Ohm presented to the collector. The fit reaches 51.1 % of the collector power
+at the load (feed coil 27.3 %, series coil 12.8 %, pad coil 5.4 %, loading 1.5 %, pad resistor 1.7 %),
+against 50.3 % before. A search over other orders with the same core data and constraints found none
+better: series caps with a pad coil 45 %, a pad coil after a series cap with a series coil 48 %, two
+high-pass sections 44 %, a capacitive tap with a pad coil 45 %, a low-pass pi with a pad coil 51 %, and
+the landed order with a series or parallel resonator in its arm 51 %, each collapsing onto the landed
+values. The orders that reach 57 to 58 % (one series cap to the pad, or a capacitive tap) hold S22 at only
+-3 dB. S22 in both views is what binds. The collector's own output resistance is 210 to 263 Ohm in the
+extracted view and 121 to 156 Ohm in the wired view, with 149 to 229 fF beside it, and the band edges
+need a second section. The landed order reaches 63 % in the extracted view alone and 54 % in the wired
+view alone, and with both views 56 % at an S22 limit of -8 dB and 66 % only at -5 dB.
+
+With the 40 Ohm ballast and this network, PAE at OP1dB reads 8.05 % at slow_hot and 8.50 % at slow_cold
+on the extracted core (OP1dB 10.1 dBm), and 8.19 % and 9.97 % in the wired view. A class-A stage at its
+knee turns about 0.5 x 1.28 V / 2.85 V of the core's supply power into collector power at OP1dB, half of
+that reaches the load, and the core draws 83 % of the supply, so about 9 % is the most that this core and
+output network give at slow_hot. PAE at OP1dB stays open in the pending list with its best figure.
+Reaching 10 % needs less collector capacitance in the wired view (it sets the feed coil's share and the
+band edges) or more voltage room above the CB knee, which are changes to the drawing.
+
