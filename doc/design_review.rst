@@ -5,7 +5,8 @@ The plan of pa60 was reviewed before any design work by reviewers who had only t
 They worked concrete cases by hand and reported the faults they could show. The plan was changed for each
 finding, and no requirement was eased. A second reading of the plan later added cases S1 to S3. The first cut
 was then measured outside the project's own benches (W1 to W5), and the changed plan was read again (V1 to V5). The drawn
-core was measured the same way and its change read again (X1 to X6). The table keeps each case, the fix and the test or
+core was measured the same way and its change read again (X1 to X6), and the centre-fed core was read once
+more with its own logs (Y1 to Y4). The table keeps each case, the fix and the test or
 run that covers it. "State" says what the project shows today.
 
 .. list-table::
@@ -209,23 +210,29 @@ run that covers it. "State" says what the project shows today.
        loading resistor only at the size that the ratio needs. The refit on the redrawn core holds S22 in
        both views with 233 Ohm of loading.
      - ``s22`` and ``wired_s22`` at every corner; ``make crossings``
-     - open: the output network's order and load are reworked with PAE at OP1dB
+     - covered: ``make fit`` holds S22 at -9 dB in both views with 2.8 kOhm of loading and records
+       each element's share of the collector power
    * - X3
      - Overhead within 8 % of the supply leaves a follower pull-down of 1.5 to 2.4 mA against 1.3 to 1.7 mA
        of reverse base current, and the VB2 budget then exceeds 30 mV.
      - blocks cb_base_shift
      - The pull-down stays at least three times the worst reverse base current, measured by a bench and
        scaled with the CB cells.
-     - ``cb_base_shift`` at every corner
-     - open: the pull-down keeps its 4.2 mA until the cell count is set from the junction budget
+     - ``cb_base_shift`` at every corner; ``make thermal`` prints the CB cells' reverse base current at
+       2 dB compression at fast_hot and 3.15 V
+     - covered: at 2 dB compression at fast_hot and 3.15 V the CB bases draw 22 uA of forward current on
+       average and no reverse current, against the 5.3 mA pull-down, and the overhead is 12.6 % of the supply
+       at OP1dB. A smaller pull-down needs a redraw of the core, and it would not bring PAE at OP1dB to 10 %
    * - X4
-     - The thermal run puts 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
+     - The first thermal run put 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
        reaches only three quarters of one cell's 11 ns rise.
      - blocks in silicon
      - The cell count set from at most about 3 mW a CB cell and 6 K from neighbours. The layout script takes
        the count as one constant (``CASCODES``).
      - ``make thermal``
-     - open: ``junction_at_compression`` in the pending list
+     - covered: with the thermal nodes settled on the extracted core, the hottest CB junction is 111.6 C at
+       2 dB compression (1.92 mW, 4.6 K from its neighbours) and 117.2 C at idle, so the 30 cells stay.
+       A core current 20 % higher was tried for PAE and not kept
    * - X5
      - A distance rule, more cells and less collector capacitance cannot all hold.
      - blocks as planned
@@ -241,3 +248,35 @@ run that covers it. "State" says what the project shows today.
      - the wired testbench checks the total of every net pair against the extraction on each run;
        ``tests/test_wired.py``
      - covered
+   * - Y1
+     - The refitted output network's three Q = 10 coils take about 47 % of the collector's power, and the
+       fit searched only S11 and S22 with a floor on the delivered share.
+     - blocks pae_op1db
+     - The fit maximises the collector power reaching the load with S11 and S22 at -9 dB in both views,
+       S21 of at least 9 dB and at least 42 Ohm at the collector, and prints each element's share. Other
+       orders of the network were searched with the same data and constraints.
+     - ``make fit`` (``runs/fit/values.txt``); ``pae_op1db`` and ``wired_pae``; ``tests/test_fit.py``
+     - open: 51.4 % reaches the load, no order holds S22 with more, and PAE at OP1dB stays in the
+       pending list (design failures, "PAE at OP1dB with the efficient output network")
+   * - Y2
+     - The gain falls softly from about 3 dBm out, 4 dB under saturation.
+     - blocks pae_op1db
+     - A testbench prints the gain of each stage, the DC levels and the headroom against drive. It named
+       the 100 Ohm ballast's drop and the CB knee, and the ballast became 40 Ohm.
+     - ``make compression`` (``runs/compression/``)
+     - covered: the base level now holds within 3 mV, and the CB knee sets OP1dB
+   * - Y3
+     - ``runs/cpu_seconds.csv`` missed the wired testbenches, and the CI wall time in the pending list did
+       not come from the run that it named.
+     - pending not true
+     - ``make cpu`` rerun with every testbench, and the wall time taken from the clean-clone run.
+     - ``runs/cpu_seconds.csv``; ``signoff/pending``
+     - covered
+   * - Y4
+     - S11 and S22 in the wired view and S22 at the crossing of wcs passives with ff transistors had less
+       than 1 dB of margin.
+     - margin
+     - The fit holds S11 and S22 at -9 dB in both views, and the crossings were recorded again.
+     - ``wired_s11``, ``wired_s22``; ``make crossings``
+     - open: S11 and S22 hold -9 dB in both views at every corner, and the crossing of wcs passives with ff
+       transistors reads S22 -7.16 dB and S11 -7.64 dB (``crossing_passive_corners`` in the pending list)

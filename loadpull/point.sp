@@ -1,18 +1,12 @@
-* pa60 load-pull point ${point} at corner ${corner}
-
-.lib cornerHBT.lib hbt_${hbt}
-.lib cornerRES.lib res_${res}
-.lib cornerCAP.lib cap_${cap}
-.lib cornerMOShv.lib mos_${process}
-.lib cornerMOSlv.lib mos_${process}
-.include ${circuit}/match_in.sp
-.include ${circuit}/pa_core.sp
-.include ${bias}
-.temp ${temp}
-.option method=gear reltol=1e-4
+* pa60 load-pull point ${point} at corner ${corner}, wired core
+.include "${header}"
+.include "${netlist}"
+${core}
+.param wire_scale=1
+.option klu method=gear reltol=1e-4
 
 * supply feed and decoupling at the macro
-vsup sup 0 ${vcc}
+vsup sup 0 {vdd}
 vicc sup sup_meter 0
 lsup sup_meter sup_feed 0.5n
 rsup sup_feed vcc 0.1
@@ -22,16 +16,19 @@ rdamp damp 0 7
 
 * reference current and range
 iiref sup iref 100u
-vrange range 0 ${vlogic}
+vrange range 0 {vlogic}
 
 * 50 ohm source, emf stepped in amplitude
 vamp amp 0 pwl(${drive})
 bemf emf 0 v=v(amp)*sin(2*pi*${f0}*time)
 rsource emf rfin 50
 
-xin rfin base base feed 0 match_in
+xin rfin base_lower base_upper feed 0 match_in
 xbias feed vcc 0 iref range loop loop ce_bias
-xcore base base coll vcc 0 pa_core
+xcore base_lower base_upper coll vcc core_gnd pa_core_wired
+
+* core ground return as in pa60
+${ground}
 
 * tuner
 ${tuner}
@@ -41,11 +38,13 @@ rload out port 50
 vport port 0 dc 0 ac 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin ${ac_points} ${ac_start} ${ac_stop}
 let s22 = 2*v(out) - 1
 wrdata s22.txt s22
+save v(emf) v(out) i(vicc)
 tran ${tstep} ${tstop} 0 ${tmax}
 let icc = i(vicc)
 wrdata wave.txt emf out icc

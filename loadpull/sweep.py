@@ -6,12 +6,10 @@ import hashlib
 import io
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
-import tempfile
-import tomllib
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +19,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+# appended, so that bench/model.py never hides the model package
+sys.path.append(str(ROOT / "bench"))
 
 from measure import power  # noqa: E402
 
@@ -37,13 +37,18 @@ C_RANGE = (1e-15, 3e-12)
 
 # drive and timing
 DRIVE_DBM = (-20, -14, -11, -9, -7.5, -6, -4.5, -3, -1.5, 0, 2)
-STEP = 1.6e-9
+# 1 ns steps gave OP1dB and PAE at OP1dB within 0.01 dB and 0.01 % of 1.6 ns steps at one tt load, for
+# two thirds of the CPU time
+STEP = 1.0e-9
 # a 20 ps edge between drive steps stalled ngspice (timestep too small in the CE device) at
 # two fast_hot loads, so the amplitude ramps over six periods instead
 RAMP = 100e-12
 WINDOW_PERIODS = 30
 TSTEP = 0.4e-12
 TMAX = 0.4e-12
+# The run ends 20.2 ps after the last step, off the 0.4 ps grid from the last breakpoint. Ending exactly
+# 50 maximum steps after it left a 5e-25 s final step that ngspice refused (timestep too small) at one load.
+TAIL = 20.2e-12
 
 # S22 band
 BAND = (57e9, 66e9)
@@ -53,38 +58,47 @@ S22_LIMIT = -8.0
 CORNERS = ("tt", "slow_hot", "fast_hot")
 
 # load grid, hexagonal in the reflection plane
-GRID_CENTER = complex(0.0, -0.3)
-GRID_RADIUS = 0.5
-GRID_PITCH = 0.155
+# The wired core's best OP1dB at tt lay on the top edge of the schematic core's grid (0 - j0.3, radius 0.5,
+# pitch 0.155), so the grid is centred near it and made denser.
+GRID_CENTER = complex(-0.25, 0.1)
+GRID_RADIUS = 0.375
+GRID_PITCH = 0.125
 
 TOPOLOGIES = ("series_c", "series_l", "shunt_c", "shunt_l")
 
-COLUMNS = ("corner", "point", "target_r_ohm", "target_x_ohm", "z_r_ohm", "z_x_ohm",
-           "z_feed_r_ohm", "z_feed_x_ohm", "topology", "tuner_l_ph", "tuner_c_ff", "tuner_loss_db",
-           "gain_ss_db", "pin1db_dbm", "op1db_dbm", "pae_op1db_pct",
-           "pout_top_dbm", "pae_top_pct", "s22_max_db", "cpu_s", "status", "note")
+TARGET = ("target_r_ohm", "target_x_ohm")
+LOAD = ("z_r_ohm", "z_x_ohm", "z_feed_r_ohm", "z_feed_x_ohm", "parallel_r_ohm", "parallel_c_ff")
+TUNER = ("tuner_l_ph", "tuner_c_ff", "tuner_loss_db")
+FIGURES = ("gain_ss_db", "pin1db_dbm", "op1db_dbm", "pae_op1db_pct", "pout_top_dbm", "pae_top_pct", "s22_max_db")
+COLUMNS = ("corner", "point", *TARGET, *LOAD, "topology", *TUNER, *FIGURES, "cpu_s", "status", "note")
+STATUSES = ("ok", "unreachable", "failed")
+CSV_NAME = "loadpull.csv"
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+# collector feed coil of match_out
+
+@dataclass(frozen=True)
+class Feed:
+    inductance: float
+    resistance: float
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?[a-zA-Z]*", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+def read_feed(netlist):
+    """The feed coil (lfeed and its series rfeed) of match_out in a netlist's text."""
+    import wired
 
-
-def read_feed_coil(circuit):
-    """The collector feed coil of match_out.sp, which the tuner keeps."""
-    for line in (circuit / "match_out.sp").read_text().splitlines():
-        fields = line.split(";")[0].split()
-        if len(fields) >= 4 and fields[0].lower() == "lfeed":
-            return spice_number(fields[3])
-    raise ValueError("no lfeed line in match_out.sp")
-
-
-FEED_COIL = read_feed_coil(ROOT / "circuit")
+    _, body = wired.subckt(netlist, "match_out")
+    lines = {line.split()[0].lower(): line.split() for line in body}
+    for name in ("lfeed", "rfeed"):
+        if name not in lines or len(lines[name]) != 4:
+            raise ValueError(f"match_out has no two-node {name} line")
+    coil, resistor = lines["lfeed"], lines["rfeed"]
+    if coil[1].lower() != "coll" or coil[2].lower() != resistor[1].lower() or resistor[2].lower() != "vcc":
+        raise ValueError("lfeed and rfeed of match_out no longer run from coll to vcc in series")
+    feed = Feed(wired.number(coil[3]), wired.number(resistor[3]))
+    if not (feed.inductance > 0 and feed.resistance >= 0):
+        raise ValueError(f"match_out feed coil {coil[3]} with {resistor[3]}")
+    return feed
 
 
 def coil_resistance(inductance):
@@ -93,9 +107,9 @@ def coil_resistance(inductance):
 
 # tuner network
 
-def tuner_elements(topology, inductance, capacitance):
+def tuner_elements(topology, inductance, capacitance, feed):
     """Elements (name, kind, node, node, value) from the collector to the load node."""
-    parts = [("feed", "coil", "coll", "vcc", FEED_COIL)]
+    parts = [("feed", "rl", "coll", "vcc", (feed.resistance, feed.inductance))]
     if topology == "series_c":
         parts += [("tune", "cap", "coll", "out", capacitance), ("tune", "coil", "out", "0", inductance)]
     elif topology == "series_l":
@@ -152,10 +166,10 @@ def node_voltages(elements, frequency, inject):
     return dict(zip(nodes, np.linalg.solve(y, drive)))
 
 
-def presented(topology, inductance, capacitance, feed=False):
-    """Impedance of the tuner at the collector and its loss in dB, without the feed coil unless feed is set."""
-    elements = tuner_elements(topology, inductance, capacitance) + FIXED
-    if not feed:
+def presented(topology, inductance, capacitance, feed, with_feed=False):
+    """Impedance of the tuner at the collector and its loss in dB, without the feed coil unless with_feed."""
+    elements = tuner_elements(topology, inductance, capacitance, feed) + FIXED
+    if not with_feed:
         elements = [e for e in elements if e[0] != "feed"]
     v = node_voltages(elements, F0, "coll")
     z = v["coll"]
@@ -163,16 +177,24 @@ def presented(topology, inductance, capacitance, feed=False):
     return z, -10 * math.log10(efficiency)
 
 
+def parallel(z, frequency=F0):
+    """Parallel resistance and capacitance of an impedance; a negative capacitance is inductive."""
+    y = 1 / complex(z)
+    if not y.real > 0:
+        raise ValueError(f"{z:.4g} Ohm has no positive parallel resistance")
+    return 1 / y.real, y.imag / (2 * math.pi * frequency)
+
+
 def gamma(z):
     return (z - R0) / (z + R0)
 
 
-def solve_topology(topology, target):
+def solve_topology(topology, target, feed):
     """Lossy element values presenting target at the collector; a list of (L, C)."""
     goal = gamma(target)
 
     def residual(x):
-        z, _ = presented(topology, math.exp(x[0]), math.exp(x[1]))
+        z, _ = presented(topology, math.exp(x[0]), math.exp(x[1]), feed)
         d = gamma(z) - goal
         return np.array([d.real, d.imag])
 
@@ -221,23 +243,26 @@ class Tuner:
     loss_db: float
 
 
-def design_tuner(target):
+def design_tuner(target, feed):
     """The least lossy solution over every topology, or None if no topology reaches target."""
     best = None
     for topology in TOPOLOGIES:
-        for inductance, capacitance in solve_topology(topology, target):
+        for inductance, capacitance in solve_topology(topology, target, feed):
             inductance, capacitance = rounded(inductance), rounded(capacitance)
-            z, loss = presented(topology, inductance, capacitance)
+            z, loss = presented(topology, inductance, capacitance, feed)
             if best is None or loss < best.loss_db:
-                z_feed, _ = presented(topology, inductance, capacitance, feed=True)
+                z_feed, _ = presented(topology, inductance, capacitance, feed, with_feed=True)
                 best = Tuner(topology, inductance, capacitance, z, z_feed, loss)
     return best
 
 
-def spice_lines(tuner):
+def spice_lines(tuner, feed):
     lines = []
-    for name, kind, a, b, value in tuner_elements(tuner.topology, tuner.inductance, tuner.capacitance):
-        if kind == "coil":
+    for name, kind, a, b, value in tuner_elements(tuner.topology, tuner.inductance, tuner.capacitance, feed):
+        if kind == "rl":
+            lines.append(f"l{name} {a} l{name}_q {value[1]:.6g}")
+            lines.append(f"r{name} l{name}_q {b} {value[0]:.6g}")
+        elif kind == "coil":
             lines.append(f"l{name} {a} l{name}_q {value:.5g}")
             lines.append(f"r{name} l{name}_q {b} {coil_resistance(value):.5g}")
         else:
@@ -260,21 +285,6 @@ def load_grid():
     return targets
 
 
-# corners
-
-def read_corners(names):
-    limits = tomllib.loads((ROOT / "signoff" / "pa60.limits.toml").read_text())
-    table = {c["name"]: c for c in limits["corner"]}
-    corners = []
-    for name in names:
-        c = table[name]
-        corners.append({"name": name, "process": c["process"], "res": c.get("res", "typ"),
-                        "cap": c.get("cap", "typ"), "hbt": c.get("hbt", "typ"),
-                        "vcc": float(c["vdd"]), "temp": float(c["temp"]),
-                        "vlogic": float(c["params"]["vlogic"])})
-    return corners
-
-
 # one ngspice run
 
 def drive_pwl():
@@ -292,7 +302,7 @@ def windows():
 
 @dataclass
 class Job:
-    corner: dict
+    corner: str
     point: int
     target: complex
     tuner: Tuner | None
@@ -302,7 +312,10 @@ class Job:
 
 def read_s22(path):
     rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
-    table = np.array(rows, dtype=float)
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path.name}: non-numeric field") from None
     if table.ndim != 2 or table.shape[1] != 3 or len(table) != BAND_POINTS:
         raise ValueError(f"{path.name}: expected {BAND_POINTS} rows of frequency, re, im")
     if not np.all(np.isfinite(table)):
@@ -310,49 +323,47 @@ def read_s22(path):
     return float(np.max(20 * np.log10(np.abs(table[:, 1] + 1j * table[:, 2]))))
 
 
-def run(job, template, circuit, bias, spiceinit):
-    corner = job.corner
-    row = {"corner": corner["name"], "point": job.point,
+def tuner_columns(tuner):
+    resistance, capacitance = parallel(tuner.z_feed)
+    return {"z_r_ohm": f"{tuner.z.real:.2f}", "z_x_ohm": f"{tuner.z.imag:.2f}",
+            "z_feed_r_ohm": f"{tuner.z_feed.real:.2f}", "z_feed_x_ohm": f"{tuner.z_feed.imag:.2f}",
+            "parallel_r_ohm": f"{resistance:.2f}", "parallel_c_ff": f"{capacitance * 1e15:.2f}",
+            "topology": tuner.topology, "tuner_l_ph": f"{tuner.inductance * 1e12:.3f}",
+            "tuner_c_ff": f"{tuner.capacitance * 1e15:.3f}", "tuner_loss_db": f"{tuner.loss_db:.3f}"}
+
+
+def run(job, template, values, vdd):
+    row = {"corner": job.corner, "point": job.point,
            "target_r_ohm": f"{job.target.real:.2f}", "target_x_ohm": f"{job.target.imag:.2f}"}
     job.row = row
     if job.tuner is None:
         row.update(status="unreachable", note="no two-element tuner within the element ranges")
         return job
-    tuner = job.tuner
-    row.update(z_r_ohm=f"{tuner.z.real:.2f}", z_x_ohm=f"{tuner.z.imag:.2f}",
-               z_feed_r_ohm=f"{tuner.z_feed.real:.2f}", z_feed_x_ohm=f"{tuner.z_feed.imag:.2f}", topology=tuner.topology,
-               tuner_l_ph=f"{tuner.inductance * 1e12:.3f}", tuner_c_ff=f"{tuner.capacitance * 1e15:.3f}",
-               tuner_loss_db=f"{tuner.loss_db:.3f}")
+    row.update(tuner_columns(job.tuner))
 
     if job.folder.exists():
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
-    shutil.copy(spiceinit, job.folder / ".spiceinit")
-    with open(job.folder / ".spiceinit", "a") as fh:
-        fh.write("\nset num_threads=1\n")
-    deck = template.substitute(
-        point=job.point, corner=corner["name"], hbt=corner["hbt"], res=corner["res"], cap=corner["cap"],
-        process=corner["process"], circuit=circuit, bias=bias, temp=f"{corner['temp']:g}",
-        vcc=f"{corner['vcc']:g}", vlogic=f"{corner['vlogic']:g}", drive=drive_pwl(), f0=f"{F0:g}",
-        tuner=spice_lines(tuner), ac_points=BAND_POINTS, ac_start=f"{BAND[0]:g}", ac_stop=f"{BAND[1]:g}",
-        tstep=f"{TSTEP:g}", tstop=f"{len(DRIVE_DBM) * STEP + 20e-12:g}", tmax=f"{TMAX:g}")
+    deck = template.substitute(values, point=job.point, tuner=spice_lines(job.tuner, values["feed"]))
     (job.folder / "deck.sp").write_text(deck)
 
-    env = dict(os.environ, PDK="ihp-sg13g2")
     with open(job.folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=job.folder, env=env,
-                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=job.folder, stdin=subprocess.DEVNULL,
+                                   stdout=log, stderr=subprocess.STDOUT)
         # wait4 rather than wait, to get the child's own cpu time
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     row["cpu_s"] = f"{usage.ru_utime + usage.ru_stime:.1f}"
 
+    wave = job.folder / "wave.txt"
     try:
         if process.returncode != 0:
             raise ValueError(f"ngspice exit status {process.returncode}")
         s22 = read_s22(job.folder / "s22.txt")
-        data = power.read_wrdata(job.folder / "wave.txt")
-        steps = power.analyse(data, windows(), F0, corner["vcc"], IREF)
+        data = power.read_wrdata(wave)
+        if data["time"][-1] < windows()[-1][1]:
+            raise ValueError(f"the transient stopped at {data['time'][-1]:g} s")
+        steps = power.analyse(data, windows(), F0, vdd, IREF)
         gain = power.gain_ss_db(steps)
         compression = power.compression(steps, 1.0)
         top = steps[-1]
@@ -369,32 +380,126 @@ def run(job, template, circuit, bias, spiceinit):
         row.update(status="ok", note="")
     except (OSError, ValueError) as exc:
         row.update(status="failed", note=str(exc).replace(str(job.folder) + "/", ""))
+    # the waveform is a few megabytes a point and is read only here
+    wave.unlink(missing_ok=True)
     return job
+
+
+# one corner inside signoff
+
+def sweep(args):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    import core_sparam
+
+    text = netlist.read_text()
+    feed = read_feed(text)
+    core, name = core_sparam.wired_core(text, args.table)
+    if name != "pa_core_wired":
+        raise ValueError(f"the wired core is named {name}")
+    values = {"corner": corner, "header": header, "netlist": netlist, "core": core,
+              "ground": core_sparam.ground_return(), "feed": feed, "drive": drive_pwl(), "f0": f"{F0:g}",
+              "ac_points": BAND_POINTS, "ac_start": f"{BAND[0]:g}", "ac_stop": f"{BAND[1]:g}",
+              "tstep": f"{TSTEP:g}", "tstop": f"{len(DRIVE_DBM) * STEP + TAIL:g}", "tmax": f"{TMAX:g}"}
+    template = Template((Path(__file__).parent / "point.sp").read_text())
+
+    grid = load_grid()
+    points = range(len(grid)) if args.points is None else args.points
+    if any(not 0 <= point < len(grid) for point in points):
+        raise ValueError(f"the grid holds points 0 to {len(grid) - 1}")
+    targets = [grid[point] for point in points]
+    tuners = [design_tuner(z, feed) for z in targets]
+    jobs = [Job(corner, point, target, tuner, folder / f"p{point:02d}")
+            for point, target, tuner in zip(points, targets, tuners)]
+    for path in (netlist, ROOT / "circuit" / "pa_core.sp", ROOT / "circuit" / "pa60.sp", Path(args.table)):
+        print(f"# {path.name} sha256 {hashlib.sha256(path.read_bytes()).hexdigest()[:16]}")
+    print(f"# {len(targets)} load points, {sum(t is not None for t in tuners)} reachable, feed coil "
+          f"{feed.inductance * 1e12:.4g} pH with {feed.resistance:.4g} Ohm, {args.jobs} runs at once")
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        rows = [job.row for job in pool.map(lambda job: run(job, template, values, vdd), jobs)]
+    write_csv(folder / CSV_NAME, rows, f"{corner}, wired view, {len(rows)} load points")
+
+    failures = [r for r in rows if r["status"] == "failed"]
+    for r in failures:
+        print(f"# point {r['point']} failed: {r['note']}")
+    print(f"points_ok = {sum(r['status'] == 'ok' for r in rows)}")
+    print(f"points_failed = {len(failures)}")
+    print(f"cpu_ngspice_s = {sum(float(r['cpu_s']) for r in rows if r.get('cpu_s')):.1f}")
+    for label, key, figure in (("OP1dB", "op1db_dbm", "op1db_best_dbm"),
+                               ("PAE at OP1dB", "pae_op1db_pct", "pae_op1db_best_pct")):
+        top = best(rows, key)
+        if top:
+            print(f"# best {label}: {describe(top)}")
+            print(f"{figure} = {number(top, key):.3f}")
+    return 1 if failures or not any(r["status"] == "ok" for r in rows) else 0
 
 
 # results
 
-def write_csv(path, rows):
-    with open(path, "w", newline="") as fh:
-        writer = csv.DictWriter(fh, fieldnames=COLUMNS, lineterminator="\n")
+def write_csv(path, rows, what):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by loadpull/sweep.py (make loadpull): {what}\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         for row in rows:
             writer.writerow({name: row.get(name, "") for name in COLUMNS})
+
+
+def read_csv(path):
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if tuple(reader.fieldnames or ()) != COLUMNS:
+        raise ValueError(f"{path}: expected the columns {','.join(COLUMNS)}")
+    rows = list(reader)
+    if not rows:
+        raise ValueError(f"{path}: no load points")
+    for row in rows:
+        if None in row or None in row.values():
+            raise ValueError(f"{path}: point {row.get('point')}: wrong number of fields")
+        if row["status"] not in STATUSES:
+            raise ValueError(f"{path}: point {row['point']}: unknown status {row['status']!r}")
+        needed = TARGET
+        if row["status"] != "unreachable":
+            needed += LOAD + TUNER + ("cpu_s",)
+        if row["status"] == "ok":
+            needed += FIGURES
+        for key in needed:
+            try:
+                value = float(row[key])
+            except ValueError:
+                raise ValueError(f"{path}: point {row['point']}: {key} is not a number: {row[key]!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: point {row['point']}: {key} is {row[key]}")
+    return rows
 
 
 def number(row, name):
     return float(row[name])
 
 
-def best(rows, s22_limit=None):
-    """The ok row of highest OP1dB, optionally among rows meeting the S22 limit."""
+def best(rows, key="op1db_dbm", s22_limit=None):
+    """The ok row of the highest key, optionally among rows meeting the S22 limit."""
     candidates = [r for r in rows if r["status"] == "ok"
                   and (s22_limit is None or number(r, "s22_max_db") <= s22_limit)]
-    return max(candidates, key=lambda r: number(r, "op1db_dbm"), default=None)
+    return max(candidates, key=lambda r: number(r, key), default=None)
+
+
+def near(rows, key, within):
+    """The ok rows whose key lies within the given distance of the best."""
+    top = best(rows, key)
+    if top is None:
+        return []
+    return [r for r in rows if r["status"] == "ok" and number(r, key) >= number(top, key) - within]
 
 
 def describe(row):
     return (f"Z = {number(row, 'z_r_ohm'):.1f} {number(row, 'z_x_ohm'):+.1f}j Ohm (point {row['point']}), "
+            f"{number(row, 'parallel_r_ohm'):.1f} Ohm || {number(row, 'parallel_c_ff'):.1f} fF with the feed coil, "
             f"OP1dB {number(row, 'op1db_dbm'):.2f} dBm, PAE {number(row, 'pae_op1db_pct'):.1f} %, "
             f"gain {number(row, 'gain_ss_db'):.2f} dB, S22 {number(row, 's22_max_db'):.1f} dB")
 
@@ -419,14 +524,14 @@ def smith_axes(axes):
     axes.set_yticks([])
 
 
-def plot(path, results):
+def plot(path, results, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.tri import Triangulation
     from PIL import Image
 
-    figure, panels = plt.subplots(1, len(results), figsize=(4.0 * len(results), 4.5), squeeze=False)
+    figure, panels = plt.subplots(1, len(results), figsize=(4.0 * len(results), 4.7), squeeze=False)
     for axes, (name, rows) in zip(panels[0], results.items()):
         smith_axes(axes)
         axes.set_title(name, fontsize=10)
@@ -449,18 +554,20 @@ def plot(path, results):
             lines = axes.tricontour(triangles, pae, levels=np.arange(0, pae.max(), 2), colors="tab:orange",
                                     linewidths=0.8, linestyles="dashed")
             axes.clabel(lines, fontsize=6, fmt="%.0f %%")
-        top = best(rows)
-        if top:
-            g = gamma(complex(number(top, "z_r_ohm"), number(top, "z_x_ohm")))
-            axes.plot(g.real, g.imag, "*", ms=9, color="tab:blue")
-        limited = best(rows, S22_LIMIT)
+        for key, marker in (("op1db_dbm", "*"), ("pae_op1db_pct", "D")):
+            top = best(rows, key)
+            if top:
+                g = gamma(complex(number(top, "z_r_ohm"), number(top, "z_x_ohm")))
+                axes.plot(g.real, g.imag, marker, ms=8 if marker == "*" else 5,
+                          color="tab:blue" if marker == "*" else "tab:orange")
+        limited = best(rows, s22_limit=S22_LIMIT)
         if limited:
             g = gamma(complex(number(limited, "z_r_ohm"), number(limited, "z_x_ohm")))
             axes.plot(g.real, g.imag, "s", ms=6, mfc="none", color="tab:green")
-    figure.text(0.5, 0.015, "collector load without the feed coil, 50 Ohm Smith chart\n"
-                "OP1dB in dBm (solid), PAE at OP1dB in % (dashed), best OP1dB (star), "
-                "best with S22 <= -8 dB (square)", ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.text(0.5, 0.015, f"{title}\ntuner impedance at the collector without the feed coil, 50 Ohm Smith chart\n"
+                "OP1dB in dBm (solid), PAE at OP1dB in % (dashed), best OP1dB (star), best PAE at OP1dB (diamond), "
+                f"best OP1dB with S22 <= {S22_LIMIT:g} dB (square)", ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=75)
     plt.close(figure)
@@ -468,81 +575,216 @@ def plot(path, results):
     Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
+# record of every corner
+
+def read_status(path):
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("exit status "):
+        raise ValueError(f"{path}: the last line is not signoff's exit status")
+    try:
+        return int(lines[-1].split()[-1])
+    except ValueError:
+        raise ValueError(f"{path}: unreadable exit status {lines[-1]!r}") from None
+
+
+def span(rows, key, unit):
+    values = sorted(number(r, key) for r in rows)
+    if values[0] == values[-1]:
+        return f"{values[0]:.0f} {unit}"
+    return f"{values[0]:.0f} to {values[-1]:.0f} {unit}"
+
+
+def breadth(rows, key, within):
+    close = near(rows, key, within)
+    count = f"{len(close)} load" + ("s" if len(close) > 1 else "")
+    return (f"{count}, {span(close, 'z_r_ohm', 'Ohm')} with {span(close, 'z_x_ohm', 'Ohm')} reactance, "
+            f"or {span(close, 'parallel_r_ohm', 'Ohm')} with {span(close, 'parallel_c_ff', 'fF')}")
+
+
+def worst_corner_choice(results):
+    """The point whose lowest OP1dB over the corners is highest, among points ok at every corner."""
+    by_point = {}
+    for rows in results.values():
+        for r in rows:
+            by_point.setdefault(r["point"], []).append(r)
+    common = [rs for rs in by_point.values() if len(rs) == len(results) and all(r["status"] == "ok" for r in rs)]
+    chosen = max(common, key=lambda rs: min(number(r, "op1db_dbm") for r in rs), default=None)
+    return None if chosen is None else min(chosen, key=lambda r: number(r, "op1db_dbm"))
+
+
+def series(row, r_key="z_r_ohm", x_key="z_x_ohm"):
+    x = number(row, x_key)
+    return f"{number(row, r_key):.1f} {'-' if x < 0 else '+'} j{abs(x):.1f} Ohm"
+
+
+def shunt(row):
+    return f"{number(row, 'parallel_r_ohm'):.1f} Ohm with {number(row, 'parallel_c_ff'):.1f} fF"
+
+
+# code spans are kept on one line
+def paragraph(text):
+    pieces = text.split("`")
+    pieces[1::2] = [piece.replace(" ", "\0") for piece in pieces[1::2]]
+    return textwrap.fill("`".join(pieces), width=110, break_on_hyphens=False).replace("\0", " ")
+
+
+def readme(results, feed, status, grid_size):
+    corners = list(results)
+    first = results[corners[0]]
+    center = f"{GRID_CENTER.real:g} {'-' if GRID_CENTER.imag < 0 else '+'} j{abs(GRID_CENTER.imag):g}"
+    text = [
+        "<!-- generated by loadpull/sweep.py gather (make loadpull) -->",
+        "# Collector load-pull at 60 GHz, wired view",
+        "",
+        paragraph(
+            "The wired core of `bench/wired.py` (the schematic `pa_core` with every path of `layout/wiring.csv` "
+            "as its resistance and inductance, and every extracted capacitor between its own two nets) is loaded "
+            "at its collector by a lumped two-element tuner in place of `match_out`. The collector feed coil of "
+            f"`match_out` stays ({feed.inductance * 1e12:.4g} pH with {feed.resistance:.3g} Ohm, as in signoff's "
+            "netlist), and every tuner coil has the series resistor for Q = 10 at 60 GHz. `match_in` and "
+            "`ce_bias` are those of the netlist. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and "
+            "by 10 pF with 7 Ohm, and the core returns to ground through the 0.6 pH and 2 mOhm of "
+            "`circuit/pa60.sp`. An EMF behind 50 Ohm drives `match_in`."),
+        "",
+        paragraph(
+            f"Each load point is one transient whose available power steps from {DRIVE_DBM[0]:g} to "
+            f"{DRIVE_DBM[-1]:+g} dBm in {len(DRIVE_DBM)} steps of {STEP * 1e9:g} ns, measured by "
+            f"`measure/power.py` over the last {WINDOW_PERIODS} periods of each step. OP1dB and PAE are taken "
+            "at the 50 Ohm load, so they include the tuner's loss. S22 is an AC estimate from "
+            f"{BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz with the tuner as the output match. The grid holds "
+            f"{grid_size} points, hexagonal in the reflection plane with a pitch of {GRID_PITCH:g} within "
+            f"{GRID_RADIUS:g} of {center}, and spans {span(first, 'target_r_ohm', 'Ohm')} with "
+            f"{span(first, 'target_x_ohm', 'Ohm')} reactance. `contours.png` draws OP1dB and PAE at OP1dB over "
+            "the tuner impedance at each corner, and `CORNER.csv` lists every point."),
+        "",
+        "## Optimum loads",
+        "",
+        paragraph(
+            "The tuner impedance is taken at the collector without the feed coil. The collector load is the "
+            "tuner with the feed coil in parallel, given in series form and as a parallel R and C, where a "
+            "negative C is an inductive susceptance."),
+        "",
+        "| corner | optimum | point | tuner | collector load | parallel form | gain | OP1dB | PAE at OP1dB | S22 |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, rows in results.items():
+        for label, key in (("OP1dB", "op1db_dbm"), ("PAE at OP1dB", "pae_op1db_pct")):
+            r = best(rows, key)
+            if r is None:
+                text.append(f"| {corner} | {label} | none | | | | | | | |")
+                continue
+            text.append(
+                f"| {corner} | {label} | {r['point']} | {series(r)} | {series(r, 'z_feed_r_ohm', 'z_feed_x_ohm')} "
+                f"| {shunt(r)} | {number(r, 'gain_ss_db'):.2f} dB | {number(r, 'op1db_dbm'):.2f} dBm "
+                f"| {number(r, 'pae_op1db_pct'):.1f} % | {number(r, 's22_max_db'):.1f} dB |")
+
+    text += ["", paragraph(
+        "The breadth of each optimum is given by the loads whose OP1dB lies within 0.2 dB of the best, and by "
+        "those whose PAE at OP1dB lies within 1 percentage point of the best, as tuner impedance and as the "
+        "parallel form at the collector."), "",
+        "| corner | OP1dB within 0.2 dB | PAE at OP1dB within 1 point |", "|---|---|---|"]
+    for corner, rows in results.items():
+        if best(rows) is not None:
+            text.append(f"| {corner} | {breadth(rows, 'op1db_dbm', 0.2)} | {breadth(rows, 'pae_op1db_pct', 1.0)} |")
+
+    notes = []
+    choice = worst_corner_choice(results)
+    if choice is not None and len(results) > 1:
+        notes.append(
+            f"Over the {len(results)} corners, point {choice['point']} ({series(choice)}, or {shunt(choice)} at "
+            f"the collector) gives the highest OP1dB at the worst corner, {number(choice, 'op1db_dbm'):.2f} dBm "
+            f"at {choice['corner']}.")
+    limited = [corner for corner, rows in results.items() if best(rows, s22_limit=S22_LIMIT) is not None]
+    if limited:
+        notes.append(f"S22 with the tuner as the output match reaches {S22_LIMIT:g} dB on some load at "
+                     f"{', '.join(limited)}.")
+    else:
+        notes.append(f"No load brings S22 to {S22_LIMIT:g} dB with the tuner as the output match, so the output "
+                     "match must add loss or a second section.")
+    text += ["", paragraph(" ".join(notes))]
+
+    cpu = {corner: sum(float(r["cpu_s"]) for r in rows if r["cpu_s"]) for corner, rows in results.items()}
+    text += ["", "## Run", "", paragraph(
+        f"`make loadpull` runs `signoff sim records/loadpull.toml loadpull --corner {','.join(corners)} "
+        "--samples 0 -j 1 --out build/signoff/loadpull`, one corner at a time with two ngspice runs at once, and "
+        "gathers the corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited "
+        f"with status {status}. The ngspice runs took {sum(cpu.values()):.0f} CPU seconds in all."), "",
+        "| corner | ok | unreachable | failed | ngspice CPU |", "|---|---|---|---|---|"]
+    for corner, rows in results.items():
+        count = {name: sum(r["status"] == name for r in rows) for name in STATUSES}
+        text.append(f"| {corner} | {count['ok']} | {count['unreachable']} | {count['failed']} | {cpu[corner]:.0f} s |")
+    failures = [f"point {r['point']} at {corner} ({r['note']})"
+                for corner, rows in results.items() for r in rows if r["status"] == "failed"]
+    if failures:
+        text += ["", paragraph(f"Failed: {', '.join(failures)}.")]
+    text += ["", paragraph(
+        "slow_cold, fast_cold and the low range were not run. Neither mismatch nor the stability of the "
+        "amplifier on these loads was checked, and the harmonic loads are whatever the two tuner elements give. "
+        "The 3.9 kOhm loading and the wire capacitance of `match_out` are left out with the rest of it, and the "
+        "wired view has no mutual inductance."), ""]
+    return "\n".join(text)
+
+
+def gather(args):
+    corners = args.corner or list(CORNERS)
+    results = {}
+    feeds = set()
+    for corner in corners:
+        folder = args.run / corner
+        rows = read_csv(folder / CSV_NAME)
+        if any(r["corner"] != corner for r in rows):
+            raise ValueError(f"{folder / CSV_NAME} holds rows of another corner")
+        results[corner] = rows
+        feeds.add(read_feed((folder / "cells.spice").read_text()))
+    if len(feeds) != 1:
+        raise ValueError("the corners ran with different feed coils")
+    grids = {tuple(r["point"] for r in rows) for rows in results.values()}
+    if len(grids) != 1:
+        raise ValueError("the corners ran on different grids")
+    status = read_status(args.log)
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    for corner, rows in results.items():
+        write_csv(args.out / f"{corner}.csv", rows, f"{corner}, wired view, {len(rows)} load points")
+    plot(args.out / "contours.png", results, "make loadpull, wired view")
+    (args.out / "README.md").write_text(readme(results, feeds.pop(), status, len(grids.pop())))
+
+    failed = sum(r["status"] == "failed" for rows in results.values() for r in rows)
+    for corner, rows in results.items():
+        for label, key in (("OP1dB", "op1db_dbm"), ("PAE at OP1dB", "pae_op1db_pct")):
+            top = best(rows, key)
+            print(f"{corner} best {label}: {describe(top) if top else 'none'}")
+    print(f"{failed} points failed, signoff exit status {status}")
+    return 1 if failed or status else 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=CORNERS, action="append",
-                        help="corner to run, can be repeated (default: all three)")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once (default 3)")
-    parser.add_argument("--out", type=Path, default=ROOT / "runs" / "loadpull")
-    parser.add_argument("--work", type=Path, help="folder for the decks and waveforms (default: a new temporary folder)")
+    parser = argparse.ArgumentParser(prog="python3 loadpull/sweep.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("sweep", help="one corner, run by signoff as a command bench")
+    one.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    one.add_argument("--table", default=str(ROOT / "layout" / "wiring.csv"))
+    one.add_argument("--points", type=int, nargs="+", help="run only these grid points")
+    record = commands.add_parser("gather", help="the record of every corner from a signoff run")
+    record.add_argument("--run", type=Path, required=True, help="signoff's folder of the bench, one folder a corner")
+    record.add_argument("--log", type=Path, required=True, help="signoff's log ending in its exit status")
+    record.add_argument("--out", type=Path, default=ROOT / "runs" / "loadpull")
+    record.add_argument("--corner", choices=CORNERS, action="append", help="default: all three")
     args = parser.parse_args(argv)
 
-    if "PDK_ROOT" not in os.environ:
-        parser.error("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    circuit = ROOT / "circuit"
-    bias = circuit / "ce_bias.sp"
-    for path in (spiceinit, circuit / "match_in.sp", circuit / "pa_core.sp", bias):
-        if not path.is_file():
-            parser.error(f"{path} not found")
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-    work = (args.work or Path(tempfile.mkdtemp(prefix="pa60-loadpull-"))).resolve()
-    args.out.mkdir(parents=True, exist_ok=True)
-    template = Template((Path(__file__).parent / "point.sp").read_text())
-
-    corners = read_corners(args.corner or CORNERS)
-    targets = load_grid()
-    tuners = [design_tuner(z) for z in targets]
-    jobs = [Job(corner, point, target, tuner, work / corner["name"] / f"p{point:02d}")
-            for corner in corners for point, (target, tuner) in enumerate(zip(targets, tuners))]
-    for path in sorted(circuit.glob("*.sp")):
-        print(f"{path.relative_to(ROOT)} sha256 {hashlib.sha256(path.read_bytes()).hexdigest()[:16]}")
-    print(f"{len(targets)} load points, {sum(t is not None for t in tuners)} reachable, "
-          f"feed coil {FEED_COIL * 1e12:.4g} pH, corners {', '.join(c['name'] for c in corners)}, "
-          f"work folder {work}")
-
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        finished = list(pool.map(lambda job: run(job, template, circuit, bias, spiceinit), jobs))
-
-    results = {}
-    failed = 0
-    for corner in corners:
-        rows = [job.row for job in finished if job.corner is corner]
-        results[corner["name"]] = rows
-        write_csv(args.out / f"{corner['name']}.csv", rows)
-        failures = [r for r in rows if r["status"] == "failed"]
-        failed += len(failures)
-        cpu = sum(float(r["cpu_s"]) for r in rows if r.get("cpu_s"))
-        print(f"\n{corner['name']}: {sum(r['status'] == 'ok' for r in rows)} ok, "
-              f"{sum(r['status'] == 'unreachable' for r in rows)} unreachable, {len(failures)} failed, "
-              f"{cpu:.0f} cpu s")
-        for r in failures:
-            print(f"  point {r['point']} failed: {r['note']}")
-        top = best(rows)
-        print(f"  best OP1dB:        {describe(top)}" if top else "  best OP1dB: none")
-        limited = best(rows, S22_LIMIT)
-        print(f"  with S22 <= {S22_LIMIT:g} dB: {describe(limited)}" if limited
-              else f"  with S22 <= {S22_LIMIT:g} dB: none")
-    plot(args.out / "contours.png", results)
-
-    if len(results) > 1:
-        by_point = {}
-        for rows in results.values():
-            for r in rows:
-                by_point.setdefault(r["point"], []).append(r)
-        common = [rs for rs in by_point.values() if len(rs) == len(results) and all(r["status"] == "ok" for r in rs)]
-        print()
-        for label, limit in (("best worst-corner OP1dB", None),
-                             (f"same, S22 <= {S22_LIMIT:g} dB at every corner", S22_LIMIT)):
-            chosen = [rs for rs in common if limit is None or all(number(r, "s22_max_db") <= limit for r in rs)]
-            worst = max(chosen, key=lambda rs: min(number(r, "op1db_dbm") for r in rs), default=None)
-            if worst:
-                low = min(worst, key=lambda r: number(r, "op1db_dbm"))
-                print(f"{label}: {describe(low)} at {low['corner']}")
-            else:
-                print(f"{label}: none")
-    return 1 if failed else 0
+    if args.command == "sweep":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        try:
+            return sweep(args)
+        except (OSError, KeyError, ValueError, RuntimeError) as error:
+            print(f"loadpull: {error!r}", file=sys.stderr)
+            return 1
+    try:
+        return gather(args)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"loadpull: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -1,17 +1,9 @@
-* pa60 thermal sharing, ${run} at ${corner}
-
-.lib cornerHBT.lib hbt_${hbt}
-.lib cornerRES.lib res_${res}
-.lib cornerCAP.lib cap_${cap}
-.lib cornerMOShv.lib mos_${process}
-.lib cornerMOSlv.lib mos_${process}
-.include ${circuit}/match_in.sp
-.include ${core}
-.include ${circuit}/ce_bias.sp
-.include ${circuit}/match_out.sp
-.include ${circuit}/pa60.sp
-.temp ${temp}
-.option method=gear reltol=1e-4
+* pa60 ${title}
+.include "${header}"
+.include "${netlist}"
+.include "${top}"
+.option method=gear reltol=1e-4 klu
+${holds}
 
 * supply through the package feed, as in the power testbench
 vsup sup 0 ${vcc}
@@ -21,14 +13,15 @@ vicc sup_m vcc 0
 iref sup iref 100u
 vrange range 0 ${vlogic}
 
-* emf behind 50 ohm, stepped in amplitude
+* emf behind 50 ohm
 vamp amp 0 pwl(${drive})
 bemf emf 0 v=v(amp)*sin(2*pi*${f0}*time)
 rsource emf rfin 50
-rload rfout 0 50
+${load}
 xdut rfin rfout vcc 0 iref range pa60
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save ${saves}

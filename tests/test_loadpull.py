@@ -1,0 +1,315 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "loadpull"))
+
+import sweep  # noqa: E402
+
+W = 2 * math.pi * sweep.F0
+FEED = sweep.Feed(40.81e-12, 1.54)
+
+MATCH_OUT = """* cells
+.subckt match_in rfin base_lower base_upper feed gnd
+lfeed rfin x 1n
+.ends match_in
+.subckt match_out coll rfout vcc gnd
+lfeed coll feed_q 40.81p
+rfeed feed_q vcc 1.54
+xcrf vcc gnd cap_cmim w=36e-6 l=36e-6
+.ends match_out
+"""
+
+
+def test_parallel_of_a_capacitive_load():
+    z = 1 / (1 / 100 + 1j * W * 50e-15)
+    resistance, capacitance = sweep.parallel(z)
+    assert resistance == pytest.approx(100, rel=1e-9)
+    assert capacitance == pytest.approx(50e-15, rel=1e-9)
+
+
+def test_parallel_of_an_inductive_load_is_a_negative_capacitance():
+    z = 1 / (1 / 80 + 1 / (1j * W * 40e-12))
+    resistance, capacitance = sweep.parallel(z)
+    assert resistance == pytest.approx(80, rel=1e-9)
+    assert capacitance == pytest.approx(-1 / (W ** 2 * 40e-12), rel=1e-9)
+
+
+def test_parallel_refuses_a_load_without_loss():
+    with pytest.raises(ValueError):
+        sweep.parallel(-5 + 20j)
+    with pytest.raises(ValueError):
+        sweep.parallel(30j)
+
+
+def test_feed_coil_read_from_match_out_alone():
+    assert sweep.read_feed(MATCH_OUT) == sweep.Feed(40.81e-12, 1.54)
+
+
+@pytest.mark.parametrize("old, new", [("rfeed feed_q vcc 1.54\n", ""),
+                                      ("lfeed coll feed_q", "lfeed rfout feed_q"),
+                                      ("rfeed feed_q vcc", "rfeed feed_q gnd"),
+                                      ("40.81p", "forty")])
+def test_feed_coil_garbled_fails(old, new):
+    with pytest.raises(ValueError):
+        sweep.read_feed(MATCH_OUT.replace(old, new))
+
+
+def test_feed_coil_without_match_out_fails():
+    with pytest.raises(ValueError):
+        sweep.read_feed(MATCH_OUT.split(".subckt match_out")[0])
+
+
+def supply():
+    return 1 / (1 / (0.1 + 1j * W * 0.5e-9) + 1j * W * 2e-12 + 1 / (7 + 1 / (1j * W * 10e-12)))
+
+
+def test_series_c_tuner_alone():
+    inductance, capacitance = 120e-12, 80e-15
+    coil = inductance * W / sweep.Q + 1j * W * inductance
+    expected = 1 / (1j * W * capacitance) + 1 / (1 / coil + 1 / 50)
+    z, loss = sweep.presented("series_c", inductance, capacitance, FEED)
+    assert z == pytest.approx(expected, rel=1e-9)
+    assert loss > 0
+
+
+def test_feed_coil_in_parallel_through_the_supply():
+    inductance, capacitance = 70e-12, 60e-15
+    alone, _ = sweep.presented("shunt_c", inductance, capacitance, FEED)
+    with_feed, _ = sweep.presented("shunt_c", inductance, capacitance, FEED, with_feed=True)
+    branch = FEED.resistance + 1j * W * FEED.inductance + supply()
+    assert with_feed == pytest.approx(1 / (1 / alone + 1 / branch), rel=1e-9)
+
+
+@pytest.mark.parametrize("target", [30 - 30j, 80 + 10j, 15 - 60j])
+def test_designed_tuner_presents_its_target(target):
+    tuner = sweep.design_tuner(target, FEED)
+    assert tuner is not None
+    assert tuner.z == pytest.approx(target, abs=0.02)
+    z_feed, _ = sweep.presented(tuner.topology, tuner.inductance, tuner.capacitance, FEED, with_feed=True)
+    assert tuner.z_feed == z_feed
+
+
+def test_grid_is_the_hexagon_around_its_centre():
+    grid = sweep.load_grid()
+    assert len(grid) == 37
+    assert all(abs(g) < 0.95 for g in map(sweep.gamma, grid))
+    gammas = [sweep.gamma(z) for z in grid]
+    assert min(abs(g - sweep.GRID_CENTER) for g in gammas) < 1e-9
+    assert max(abs(g - sweep.GRID_CENTER) for g in gammas) <= sweep.GRID_RADIUS + 1e-9
+
+
+def test_drive_and_windows():
+    points = sweep.drive_pwl().split()
+    assert float(points[3]) == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10)), rel=1e-5)
+    windows = sweep.windows()
+    assert len(windows) == len(sweep.DRIVE_DBM)
+    assert windows[0] == pytest.approx((sweep.STEP - sweep.WINDOW_PERIODS / sweep.F0, sweep.STEP))
+
+
+def row(point, op1db, pae, status="ok", s22=-10.0, corner="tt"):
+    values = {"corner": corner, "point": str(point), "status": status, "note": "" if status == "ok" else "why",
+              "target_r_ohm": "30", "target_x_ohm": "-30", "z_r_ohm": "30", "z_x_ohm": "-30",
+              "z_feed_r_ohm": "7", "z_feed_x_ohm": "15", "parallel_r_ohm": "41", "parallel_c_ff": "-140",
+              "topology": "shunt_c", "tuner_l_ph": "67", "tuner_c_ff": "64", "tuner_loss_db": "0.2",
+              "cpu_s": "400"}
+    if status == "ok":
+        values.update(gain_ss_db="15", pin1db_dbm="-3", op1db_dbm=str(op1db), pae_op1db_pct=str(pae),
+                      pout_top_dbm="13", pae_top_pct="12", s22_max_db=str(s22))
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_picks_the_highest_of_each_figure(order):
+    rows = [row(0, 10.0, 14.0), row(1, 12.0, 9.0), row(2, 0, 0, status="failed")][::order]
+    assert sweep.best(rows)["point"] == "1"
+    assert sweep.best(rows, "pae_op1db_pct")["point"] == "0"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_under_the_s22_limit(order):
+    rows = [row(0, 10.0, 14.0, s22=-9.0), row(1, 12.0, 9.0, s22=-5.0)][::order]
+    assert sweep.best(rows, s22_limit=-8.0)["point"] == "0"
+    assert sweep.best([row(1, 12.0, 9.0, s22=-5.0)], s22_limit=-8.0) is None
+
+
+def test_near_keeps_the_loads_within_reach_of_the_best():
+    rows = [row(0, 12.0, 9.0), row(1, 11.85, 9.0), row(2, 11.7, 9.0), row(3, 0, 0, status="failed")]
+    assert [r["point"] for r in sweep.near(rows, "op1db_dbm", 0.2)] == ["0", "1"]
+
+
+def test_csv_round_trip(tmp_path):
+    rows = [row(0, 12.0, 9.0), row(1, 0, 0, status="failed"),
+            {"corner": "tt", "point": "2", "target_r_ohm": "5", "target_x_ohm": "80", "status": "unreachable",
+             "note": "no tuner"}]
+    sweep.write_csv(tmp_path / "tt.csv", rows, "tt, test")
+    assert (tmp_path / "tt.csv").read_text().startswith("# generated by loadpull/sweep.py")
+    back = sweep.read_csv(tmp_path / "tt.csv")
+    assert [r["status"] for r in back] == ["ok", "failed", "unreachable"]
+    assert back[0]["op1db_dbm"] == "12.0"
+
+
+@pytest.mark.parametrize("key, value", [("op1db_dbm", "nan"), ("parallel_c_ff", ""), ("status", "done"),
+                                        ("pae_op1db_pct", "high")])
+def test_csv_garbled_fails(tmp_path, key, value):
+    broken = row(0, 12.0, 9.0)
+    broken[key] = value
+    sweep.write_csv(tmp_path / "tt.csv", [broken], "tt, test")
+    with pytest.raises(ValueError):
+        sweep.read_csv(tmp_path / "tt.csv")
+
+
+def test_csv_missing_column_or_file_fails(tmp_path):
+    path = tmp_path / "tt.csv"
+    path.write_text("corner,point,status\ntt,0,ok\n")
+    with pytest.raises(ValueError):
+        sweep.read_csv(path)
+    with pytest.raises(OSError):
+        sweep.read_csv(tmp_path / "none.csv")
+
+
+def test_s22_largest_over_the_band(tmp_path):
+    lines = ["frequency s22"] + [f"{57e9 + k * 1e9:g} {0.1:g} {0.0:g}" for k in range(sweep.BAND_POINTS)]
+    lines[4] = f"{60e9:g} 0.0 -0.5"
+    path = tmp_path / "s22.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert sweep.read_s22(path) == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ValueError):
+        sweep.read_s22(path)
+    path.write_text("\n".join(lines[:-1] + ["66e9 x 0"]) + "\n")
+    with pytest.raises(ValueError):
+        sweep.read_s22(path)
+
+
+def test_exit_status_of_the_log(tmp_path):
+    path = tmp_path / "sim.log"
+    path.write_text("loadpull tt: points_ok=37\nexit status 1\n")
+    assert sweep.read_status(path) == 1
+    path.write_text("loadpull tt: points_ok=37\n")
+    with pytest.raises(ValueError):
+        sweep.read_status(path)
+
+
+def run_folder(tmp_path, corners, s22=-10.0):
+    for corner in corners:
+        folder = tmp_path / "run" / corner
+        folder.mkdir(parents=True)
+        rows = [row(0, 12.0, 9.0, corner=corner, s22=s22), row(1, 11.0, 14.0, corner=corner, s22=s22)]
+        sweep.write_csv(folder / sweep.CSV_NAME, rows, corner)
+        (folder / "cells.spice").write_text(MATCH_OUT)
+    (tmp_path / "sim.log").write_text("exit status 0\n")
+
+
+def test_gather_writes_the_record(tmp_path):
+    run_folder(tmp_path, ["tt", "slow_hot"])
+    out = tmp_path / "out"
+    status = sweep.main(["gather", "--run", str(tmp_path / "run"), "--log", str(tmp_path / "sim.log"),
+                         "--out", str(out), "--corner", "tt", "--corner", "slow_hot"])
+    assert status == 0
+    text = (out / "README.md").read_text()
+    assert text.startswith("<!-- generated by loadpull/sweep.py")
+    assert "40.81 pH" in text
+    assert "| tt | OP1dB | 0 |" in text and "| slow_hot | PAE at OP1dB | 1 |" in text
+    assert (out / "tt.csv").is_file() and (out / "contours.png").stat().st_size > 0
+
+
+def test_gather_fails_on_a_missing_corner(tmp_path):
+    run_folder(tmp_path, ["tt"])
+    status = sweep.main(["gather", "--run", str(tmp_path / "run"), "--log", str(tmp_path / "sim.log"),
+                         "--out", str(tmp_path / "out"), "--corner", "tt", "--corner", "fast_hot"])
+    assert status == 1
+    assert not (tmp_path / "out" / "README.md").exists()
+
+
+def test_gather_fails_when_signoff_failed(tmp_path):
+    run_folder(tmp_path, ["tt"])
+    (tmp_path / "sim.log").write_text("exit status 1\n")
+    status = sweep.main(["gather", "--run", str(tmp_path / "run"), "--log", str(tmp_path / "sim.log"),
+                         "--out", str(tmp_path / "out"), "--corner", "tt"])
+    assert status == 1
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    path = bin_dir / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+
+def point_job(tmp_path):
+    tuner = sweep.design_tuner(30 - 30j, FEED)
+    job = sweep.Job("tt", 3, 30 - 30j, tuner, tmp_path / "p03")
+    template = sweep.Template("* point ${point}\n${tuner}\n.end\n")
+    return job, template, {"feed": FEED}
+
+
+S22_TEXT = "frequency s22\n" + "".join(f"{57e9 + k * 1e9:g} 0.1 0.0\n" for k in range(sweep.BAND_POINTS))
+
+
+@pytest.mark.parametrize("script, note", [
+    ("exit 1\n", "exit status 1"),
+    (f"printf '{S22_TEXT}' > s22.txt\nexit 0\n", "wave.txt"),
+    (f"printf '{S22_TEXT}' > s22.txt\nprintf 'time emf out icc\\n0 0 0 0.03\\n1e-12 0 0 0.03\\n' > wave.txt\n",
+     "stopped"),
+])
+def test_point_whose_run_breaks_fails(tmp_path, monkeypatch, script, note):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    job, template, values = point_job(tmp_path)
+    sweep.run(job, template, values, 3.0)
+    assert job.row["status"] == "failed"
+    assert note in job.row["note"]
+    assert "lfeed coll lfeed_q 4.081e-11" in (job.folder / "deck.sp").read_text()
+    assert not (job.folder / "wave.txt").exists()
+
+
+def test_point_without_tuner_is_unreachable(tmp_path):
+    job, template, values = point_job(tmp_path)
+    job.tuner = None
+    sweep.run(job, template, values, 3.0)
+    assert job.row["status"] == "unreachable"
+    assert not job.folder.exists()
+
+
+# a 15 dB amplifier that drops to 13 dB above -6 dBm available, drawing 40 mA
+AMPLIFIER = f"""#!{sys.executable}
+import sys
+import numpy as np
+sys.path.insert(0, {str(ROOT / "loadpull")!r})
+import sweep
+open("s22.txt", "w").write({S22_TEXT!r})
+t = np.arange(0, len(sweep.DRIVE_DBM) * sweep.STEP + 20e-12, 0.25e-12)
+k = np.minimum((t / sweep.STEP).astype(int), len(sweep.DRIVE_DBM) - 1)
+level = np.array(sweep.DRIVE_DBM, dtype=float)[k]
+emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) * np.sin(2 * np.pi * sweep.F0 * t)
+gain = np.where(level <= -6, 15.0, 13.0)
+out = emf * np.sqrt(10 ** (gain / 10) / 4)
+np.savetxt("wave.txt", np.column_stack([t, emf, out, 0.04 + 0 * t]), header="time emf out icc", comments="")
+"""
+
+
+def test_point_of_a_known_amplifier(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "ngspice").write_text(AMPLIFIER)
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    job, template, values = point_job(tmp_path)
+    sweep.run(job, template, values, 3.0)
+    row = job.row
+    assert row["status"] == "ok", row["note"]
+    assert float(row["gain_ss_db"]) == pytest.approx(15.0, abs=0.01)
+    assert float(row["pin1db_dbm"]) == pytest.approx(-5.25, abs=0.01)
+    assert float(row["op1db_dbm"]) == pytest.approx(8.75, abs=0.01)
+    assert float(row["pout_top_dbm"]) == pytest.approx(15.0, abs=0.01)
+    pdc = 3.0 * (0.04 + sweep.IREF)
+    top = 100 * (10 ** 1.5 - 10 ** 0.2) * 1e-3 / pdc
+    assert float(row["pae_top_pct"]) == pytest.approx(top, abs=0.02)
+    assert float(row["s22_max_db"]) == pytest.approx(-20.0, abs=0.01)
+    assert float(row["parallel_r_ohm"]) > 0
