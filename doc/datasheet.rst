@@ -131,13 +131,19 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - 52 C
      - ``dc`` testbench at tt
    * - hottest CB junction at 2 dB compression, fast_hot, 3.15 V
-     - 126.9 C
-     - ``make thermal`` (``runs/thermal/``), schematic core with each cell heated by its neighbours
+     - 111.6 C
+     - ``make thermal`` (``runs/thermal/``), thermal nodes settled, each cell heated by its neighbours
+   * - hottest CB junction at idle, fast_hot, 3.15 V
+     - 117.2 C
+     - ``make thermal``, the same run
 
-The last figure lies past the model's 125 C, so pa60 must not be held at 2 dB compression at 85 C
-ambient and 3.15 V with fast devices. This case is open in the pending list. The transistors were
-swept to +8 dBm available at every corner without a simulation failure, but no damage limit of the
-input is claimed.
+The CB cells dissipate most at idle, because the RF output takes part of their power under drive. Into a
+mismatched load at fast_hot and 3.15 V (``make ruggedness``, ``runs/ruggedness/``, four phases a VSWR),
+the junction stays within 125 C for every load up to VSWR 4 at the drive of 2 dB compression and up to
+VSWR 3 at 3 dB more drive. At 6 dB more drive the hottest junction reaches 128 C even into 50 Ohm, so pa60
+must not be driven 6 dB past 2 dB compression at 85 C with fast devices. The CB collector-base peak
+reaches at most 4.86 V there. The transistors were swept to +8 dBm available at every corner without a
+simulation failure, but no damage limit of the input is claimed.
 
 Electrical characteristics
 --------------------------
@@ -153,11 +159,11 @@ names pa_core as extracted by Magic.
 
 .. include:: datasheet_table.rst
 
-PAE at OP1dB is missed at slow_hot and slow_cold. The drawn core's collector capacitance, resonated by
-the Q = 10 feed coil, needs 345 Ohm of collector loading to hold S22 across the band, and the stage is
-current-limited at OP1dB. The three attempts are recorded in the design failures. The model's peak PAE
-reads above the transistors' own, 20.7 % against 19.0 % at tt, because the supply current of the
-transistors rises faster than a line in deep compression (see the model section).
+PAE at OP1dB is missed at slow_hot and slow_cold. At OP1dB the collector trough reaches VB2 and the
+collector's fundamental current approaches the core's DC current, and the output network that holds S11
+and S22 at -9 dB across the band in both views brings 51 % of the collector's power to the load. The
+attempts are recorded in the design failures. The model's peak PAE is set by a supply current linear in
+the output amplitude (see the model section).
 
 Typical curves
 --------------
@@ -227,10 +233,10 @@ the extracted core) and ``signoff/pa_core.toml`` (DRC, LVS and one row on the co
 line SIGNOFF PASS is signed off. The rows and parts still open are listed in ``signoff/pending``. The
 macro has no logic, so no logic testbench, flow or logic fault applies. The planted faults are the VB2
 decoupling left out of the core (caught by ``mu_high``), one decoupling unit's ground tie left open in
-the drawing (caught by LVS) and the collector feed coil's resistor written for Q = 1. The last one
-leaves 8.51 dB of model gain at slow_hot, above the 8 dB row that should catch it, and stands in the
-pending list as a missed fault.
+the drawing (caught by LVS), the CE base bus fed from one end of its row (caught by ``wired_s11``) and the
+collector feed coil's resistor written for Q = 1, which is caught both by the model's gain and by the
+model's own OP1dB at slow_hot.
 
 ``make release`` runs ``signoff run --release`` on each configuration and keeps the logs in
-``runs/release/``. pa_core reads SIGNOFF PASS. pa60 reads SIGNOFF FAIL, on PAE at OP1dB and on the
-feed-coil fault, which are the two open items of the pending list that a release would need cleared.
+``runs/release/``. The logs there come from an earlier design and were not rerun on this one. A release
+of pa60 would need PAE at OP1dB cleared.

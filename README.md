@@ -105,8 +105,28 @@ the wired view with every inductance of the table and the ground return scaled f
 
 The matches were fitted by `make fit`: `bench/core_sparam.py` measures the core as a five-port (both base
 rows, collector, supply and bias feed) at every corner in both views, and `fit/matches.py` searches the
-element values for S11 and S22 of at most -8.5 dB in both views, with at least 46 Ohm presented to the
-collector and half of the collector's power reaching the load at 60 GHz.
+element values for the largest share of the collector's 60 GHz power reaching the load, with S11 and S22
+of at most -9 dB in both views at every corner, S21 of at least 9 dB and at least 42 Ohm presented to the
+collector. `runs/fit/values.txt` keeps the values and each element's share: 51.1 % reaches the load, and
+the feed coil takes 27.3 %, the series coil 12.8 %, the pad coil 5.4 %, the loading and the pad resistor
+3.2 %. No other order of the network holds S22 in both views with more (see the design failures).
+
+## Operating point and compression
+
+Each cell carries about 1 mA (29 to 32 mA in the core at idle over the corners). VB2 sits at 1.57 V at
+slow_hot, so the collector has 1.28 V of room above the CB knee at 2.85 V. `make compression`
+(`runs/compression/`) prints the gain of each stage, the DC levels and the headroom against drive at
+slow_hot. At OP1dB the collector trough reaches VB2 and the collector's fundamental current approaches
+the core's DC current, so the stage is at its knee and its class-A current limit together, and the CE base
+level moves by only 3 mV (the ballast of the CE bias is 40 Ohm for that). `make thermal` settles every
+cell's thermal node at 2 dB compression at fast_hot and 3.15 V with the heating of its neighbours: the
+hottest CB junction is 111.6 C there (1.92 mW a cell) and 117.2 C at idle, within the model's 125 C. The
+CB bases draw no reverse current on average at that point, against a 5.3 mA pull-down, and the overhead
+(follower, divider and CE bias) is 12.6 % of the supply at OP1dB. `make ruggedness` drives the amplifier
+at fast_hot and 3.15 V into loads of VSWR up to 4 at four phases. At the drive of 2 dB compression every
+load up to VSWR 4 keeps the junction within 125 C, at 3 dB more drive loads up to VSWR 3 do, and at 6 dB
+more drive even 50 Ohm takes the hottest junction to 128 C. The CB collector-base peak reaches at most 4.86 V,
+under the model's 5.1 V.
 
 ## Use
 
@@ -116,14 +136,16 @@ collector and half of the collector's power reaching the load at 60 GHz.
 | `make osdi` | compiles `model/pa60.va` with OpenVAF into `build/pa60.osdi` |
 | `make check` | runs the measurement and netlist tests, then `signoff run` on each configuration in `signoff/` |
 | `make release` | runs `signoff run --release` on each configuration and keeps each verdict in `runs/release/` |
-| `make loadpull` | records the load-pull sweep of the cascode over a lumped Q = 10 tuner in `runs/loadpull/` |
+| `make loadpull` | records the load-pull sweep of the wired core over a lumped Q = 10 tuner at tt, slow_hot and fast_hot in `runs/loadpull/` |
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |
 | `make margins` | records mu to 300 GHz in the wired view with the wiring table scaled 0 to 4 in `runs/margins/` |
-| `make fit` | measures the core's five-port data at every corner in both views and fits the match values |
+| `make fit` | measures the core's five-port data at every corner in both views and fits the match values for efficiency (`runs/fit/values.txt`) |
+| `make compression` | records the gain of each stage, the DC levels and the headroom against drive at slow_hot in `runs/compression/` |
 | `make mismatch` | records OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot in `runs/mismatch/` |
 | `make crossings` | records the shortest testbenches at the crossings of the specification's ranges in `runs/crossings/` |
-| `make thermal` | records the current share of the cascode cells with each cell heated by its neighbours in `runs/thermal/` |
+| `make thermal` | records the settled junctions, dissipation and base currents at 2 dB compression at fast_hot, 3.15 V, with each cell heated by its neighbours, in `runs/thermal/` |
+| `make ruggedness` | records the collector-base peak and the junction against load VSWR and overdrive at fast_hot in `runs/ruggedness/` |
 | `make datasheet` | after `make check`, draws the datasheet's curves into `doc/datasheet/` and writes its generated tables |
 | `make touchstone` | writes S-parameters of both ranges at tt to `build/touchstone/` for users |
 
@@ -150,7 +172,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
 | CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 40 Ohm ballast; the reference loop is brought out as two ports |
 | input match | `circuit/match_in.sp` | shunt coil at the pad, then one branch a core row: series cap_cmim and shunt coil to the RF-grounded bias feed |
-| output match | `circuit/match_out.sp` | collector feed coil, 3.9 kOhm loading, series cap_cmim and coil, shunt cap_cmim, coil and 1.5 kOhm at the pad, damped supply decoupling |
+| output match | `circuit/match_out.sp` | collector feed coil, 2.7 kOhm loading, series cap_cmim and coil, shunt cap_cmim, coil and 1.5 kOhm at the pad, damped supply decoupling |
 | top | `circuit/pa60.sp` | connects the blocks, joins the bias loop, and holds the core's ground return (`wire_scale`) |
 | model | `model/pa60.va` | Verilog-A model for system simulation: Rapp AM-AM on a mean-square envelope, supply current Iq + kdc A_out, one parameter set a range |
 
