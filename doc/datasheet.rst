@@ -119,11 +119,11 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - Value
      - Run (extracted core unless named)
    * - CB collector-base peak at 2 dB compression
-     - 3.48 V
-     - ``power_high`` testbench (``vcb_peak_v``), fast corners at 3.15 V; 2.99 V at tt
+     - 4.01 V
+     - ``power_high`` testbench (``vcb_peak_v``), fast_hot at 3.15 V
    * - CB collector-base peak at +8 dBm available
-     - 4.06 V
-     - ``model`` testbench transistor sweep (``vcb_peak_deep_v``), fast_hot; 3.53 V at tt
+     - 4.51 V
+     - ``model`` testbench transistor sweep (``vcb_peak_deep_v``), worst corner
    * - CE collector-emitter voltage at idle
      - 0.79 V
      - ``dc`` testbench at tt

@@ -34,29 +34,32 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 
 | figure | extracted view (bench, worst, where) | wired view (bench, worst, where) | limit |
 |---|---|---|---|
-| transducer gain at 60 GHz, high range | power_high, 13.4 dB, slow_hot | | at least 8 dB |
-| S21, 57 to 66 GHz, least | sparam, 12.5 dB, slow_hot | wired_sparam, 10.4 dB, slow_hot | at least 8 dB |
-| S11, 57 to 66 GHz, largest | sparam, -9.48 dB, fast_cold | wired_sparam, -8.71 dB, slow_hot | at most -8 dB |
-| S22, 57 to 66 GHz, largest | sparam, -8.79 dB, fast_cold | wired_sparam, -8.78 dB, slow_hot | at most -8 dB |
-| OP1dB at 60 GHz, high range | power_high, 9.71 dBm, slow_hot | wired_power, 9.48 dBm, slow_hot | at least 8 dBm |
-| PAE at OP1dB, high range | power_high, **7.47 %, missed**, slow_hot | wired_power, **7.70 %, missed**, slow_hot | at least 10 % |
-| mu, 1 to 120 GHz | sparam, 1.0215 high, 1.0216 low, slow_hot 2.85 V | wired_sparam at twice the table, 1.0197, slow_cold | above 1 |
-| bias loop phase margin, both ranges | bias_loop, 69.5 deg, fast_hot | not run | at least 45 deg |
-| transducer gain at 60 GHz, low range | power_low, 10.7 dB, slow_hot | not run | at least 5 dB |
-| OP1dB at 60 GHz, low range | power_low, 6.33 dBm, slow_cold | not run | at least 3 dBm |
-| VB2 shift, idle to 2 dB compression | power_high, 14.8 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
-| idle DC power, high range | dc, 122.3 mW, tt sample 4 | not run | at most 180 mW |
-| low-range over high-range DC power | dc, 0.631, tt sample 7 | not run | at most 0.65 |
-| core current, high and low range | dc, 27.9 to 33.7 mA and 15.2 to 17.4 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
-| model against transistors, gain up to 1 dB compression | model, 0.42 dB, tt | | at most 0.5 dB |
-| model small-signal gain, high range | model, 13.4 dB, slow_hot | | at least 8 dB |
-| Psat and peak PAE, model (stretch) | model, 16.1 dBm and 16.3 %, tt | | 14 dBm, 20 % |
+| transducer gain at 60 GHz, high range | power_high, 13.3 dB, slow_hot | | at least 8 dB |
+| S21, 57 to 66 GHz, least | sparam, 12.5 dB, slow_hot | wired_sparam, 10.3 dB, slow_hot | at least 8 dB |
+| S11, 57 to 66 GHz, largest | sparam, -9.24 dB, fast_cold | wired_sparam, -9.02 dB, slow_hot | at most -8 dB |
+| S22, 57 to 66 GHz, largest | sparam, -9.07 dB, fast_cold | wired_sparam, -9.07 dB, slow_cold | at most -8 dB |
+| OP1dB at 60 GHz, high range | power_high, 10.1 dBm, slow_hot | wired_power, 9.80 dBm, slow_hot | at least 8 dBm |
+| PAE at OP1dB, high range | power_high, **8.05 %, missed**, slow_hot | wired_power, **8.19 %, missed**, slow_hot | at least 10 % |
+| mu, 1 to 120 GHz | sparam, 1.0269 both ranges, slow_hot 2.85 V | wired_sparam at twice the table, 1.0251, slow_hot | above 1 |
+| bias loop phase margin, both ranges | bias_loop, 52.1 deg, fast_hot | not run | at least 45 deg |
+| transducer gain at 60 GHz, low range | power_low, 10.6 dB, slow_hot | not run | at least 5 dB |
+| OP1dB at 60 GHz, low range | power_low, 6.40 dBm, slow_cold | not run | at least 3 dBm |
+| VB2 shift, idle to 2 dB compression | power_high, 15.7 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
+| idle DC power, high range | dc, 122.6 mW, tt sample 4 | not run | at most 180 mW |
+| low-range over high-range DC power | dc, 0.635, tt sample 7 | not run | at most 0.65 |
+| core current, high and low range | dc, 27.6 to 33.7 mA and 15.2 to 17.5 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
+| model against transistors, gain up to 1 dB compression | model, 0.34 dB, tt | | at most 0.5 dB |
+| model small-signal gain, high range | model, 13.3 dB, slow_hot | | at least 8 dB |
+| model OP1dB, high range | model, 9.98 dBm, slow_cold | | at least 8 dBm |
+| Psat and peak PAE, model (stretch) | model, 16.3 dBm and **16.6 %**, tt | | 14 dBm, 20 % |
 
-Every figure comes from the clean-clone `.ci/run` of this revision (`signoff run signoff/pa60.toml`,
-extracted core, or the wired view of `bench/wired.py`). PAE at OP1dB misses in both views and stands in
-`signoff/pending`, as does the peak-PAE stretch row's shortfall (printed, gates nothing). All four
-planted faults are caught, the end-fed base bus by `wired_s11` (-3.3 dB). The clean-clone CI took
-2727 s of wall time on 8 cores, over the 30-minute aim, and that is open in the pending list.
+Figures come from the clean-clone `.ci/run` of the revision before this text (`signoff run
+signoff/pa60.toml`, extracted core, or the wired view of `bench/wired.py`), whose specification rows took
+1708 s on 8 cores. PAE at OP1dB misses in both views and stands in `signoff/pending`. The peak-PAE stretch
+row misses too and gates nothing. That run's faults and the core's own configuration were still running
+when this text was written, so the catch of the four faults in that run and its whole wall time are not
+stated here. The feed-coil fault was checked alone on a patched copy: the model's OP1dB falls to
+3.1 dBm and its gain to 6.5 dB at slow_hot, so both its rows catch it.
 
 ## Layout
 
