@@ -73,13 +73,18 @@ def test_coil_resistor_follows_q(tmp_path):
         matches.Matches.read(tmp_path)
 
 
-def test_output_network_reduces_to_the_pad_resistor_and_the_load():
-    # coils and caps pushed to opens and shorts, so 50 Ohm, the 1.5 kOhm pad resistor and the series
-    # cap's own 55 mOhm remain
+# the output network of the netlists, with no core data
+def output_model():
     model = matches.Model.__new__(matches.Model)
     model.matches = matches.Matches.read()
     pad = model.matches.match_out["xrpad"]
-    pad_ohm = matches.rppd_ohm(matches.SHEET["typ"], pad["w"], pad["l"])
+    return model, matches.rppd_ohm(matches.SHEET["typ"], pad["w"], pad["l"])
+
+
+def test_output_network_reduces_to_the_pad_resistor_and_the_load():
+    # coils and caps pushed to opens and shorts, so 50 Ohm, the 1.5 kOhm pad resistor and the series
+    # cap's own 55 mOhm remain
+    model, pad_ohm = output_model()
     x = [0, 0, 0, 1e9, 1e9, 1e4, 1e9, 1e-4, 1e-9]
     shunt = 1 / (1 / 50 + 1 / pad_ohm)
     assert model.presented_ohm(x) == pytest.approx(shunt + matches.CAP_SERIES, rel=1e-4)
@@ -89,10 +94,7 @@ def test_output_network_reduces_to_the_pad_resistor_and_the_load():
 def test_shares_of_the_collector_power():
     # the same reduced network: the pad resistor and the load split the power that passes the series
     # cap's 55 mOhm, and a 40 pH feed coil at Q = 10 takes its own share at the collector
-    model = matches.Model.__new__(matches.Model)
-    model.matches = matches.Matches.read()
-    pad = model.matches.match_out["xrpad"]
-    pad_ohm = matches.rppd_ohm(matches.SHEET["typ"], pad["w"], pad["l"])
+    model, pad_ohm = output_model()
     x = [0, 0, 0, 40.0, 1e9, 1e4, 1e9, 1e-4, 1e-9]
     shares = model.shares(x)
     assert sum(shares.values()) == pytest.approx(1.0, abs=1e-9)
