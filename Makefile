@@ -46,10 +46,12 @@ gds:
 layout-png: gds
 	klayout -zz -r layout/pa_core_png.py
 
-# collector load-pull of the wired core, one corner at a time with two ngspice runs each
+# collector load-pull of the wired core: three corners at once with two ngspice runs each (six threads);
+# LOADPULL_J=1 runs one corner at a time
+LOADPULL_J ?= 3
 loadpull: osdi
 	@mkdir -p runs/loadpull
-	$(SIGNOFF) sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j 1 --out build/signoff/loadpull > runs/loadpull/sim.log 2>&1; echo "exit status $$?" >> runs/loadpull/sim.log
+	$(SIGNOFF) sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j $(LOADPULL_J) --out build/signoff/loadpull > runs/loadpull/sim.log 2>&1; echo "exit status $$?" >> runs/loadpull/sim.log
 	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull/spec/loadpull --log runs/loadpull/sim.log --out runs/loadpull
 
 # match values from the core's five-port data in both views at every corner: the most collector power

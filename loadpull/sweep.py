@@ -6,6 +6,7 @@ import hashlib
 import io
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -46,9 +47,9 @@ RAMP = 100e-12
 WINDOW_PERIODS = 30
 TSTEP = 0.4e-12
 TMAX = 0.4e-12
-# The run ends 20.2 ps after the last step, off the 0.4 ps grid from the last breakpoint. Ending exactly
-# 50 maximum steps after it left a 5e-25 s final step that ngspice refused (timestep too small) at one load.
-TAIL = 20.2e-12
+# ngspice can stall on its very last time point (timestep too small at tstop, a 5e-25 s step), seen at one
+# load in 37 with either tail. Such a run is repeated with the next, longer tail.
+TAILS = (20.2e-12, 27.3e-12, 33.1e-12)
 
 # S22 band
 BAND = (57e9, 66e9)
@@ -323,6 +324,12 @@ def read_s22(path):
     return float(np.max(20 * np.log10(np.abs(table[:, 1] + 1j * table[:, 2]))))
 
 
+def stalled_at_stop(log, stop):
+    """Whether ngspice gave up only on the last point of the transient, after every window."""
+    found = re.findall(r"Timestep too small; time = ([-+.0-9eE]+)", log)
+    return len(found) == 1 and abs(float(found[0]) - stop) <= 1e-12
+
+
 def tuner_columns(tuner):
     resistance, capacitance = parallel(tuner.z_feed)
     return {"z_r_ohm": f"{tuner.z.real:.2f}", "z_x_ohm": f"{tuner.z.imag:.2f}",
@@ -344,16 +351,24 @@ def run(job, template, values, vdd):
     if job.folder.exists():
         shutil.rmtree(job.folder)
     job.folder.mkdir(parents=True)
-    deck = template.substitute(values, point=job.point, tuner=spice_lines(job.tuner, values["feed"]))
-    (job.folder / "deck.sp").write_text(deck)
-
-    with open(job.folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=job.folder, stdin=subprocess.DEVNULL,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        # wait4 rather than wait, to get the child's own cpu time
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    row["cpu_s"] = f"{usage.ru_utime + usage.ru_stime:.1f}"
+    cpu = 0.0
+    notes = []
+    for tail in TAILS:
+        stop = len(DRIVE_DBM) * STEP + tail
+        deck = template.substitute(values, point=job.point, tuner=spice_lines(job.tuner, values["feed"]),
+                                   tstop=f"{stop:g}")
+        (job.folder / "deck.sp").write_text(deck)
+        with open(job.folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=job.folder, stdin=subprocess.DEVNULL,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            # wait4 rather than wait, to get the child's own cpu time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu += usage.ru_utime + usage.ru_stime
+        if process.returncode == 0 or not stalled_at_stop((job.folder / "ngspice.log").read_text(), stop):
+            break
+        notes.append(f"stalled at its stop time {stop:g} s")
+    row["cpu_s"] = f"{cpu:.1f}"
 
     wave = job.folder / "wave.txt"
     try:
@@ -377,9 +392,9 @@ def run(job, template, values, vdd):
                    pae_op1db_pct=f"{compression.pae_pct:.2f}")
         if not all(math.isfinite(v) for v in figures):
             raise ValueError("NaN in the figures")
-        row.update(status="ok", note="")
+        row.update(status="ok", note="; ".join(notes))
     except (OSError, ValueError) as exc:
-        row.update(status="failed", note=str(exc).replace(str(job.folder) + "/", ""))
+        row.update(status="failed", note="; ".join([*notes, str(exc).replace(str(job.folder) + "/", "")]))
     # the waveform is a few megabytes a point and is read only here
     wave.unlink(missing_ok=True)
     return job
@@ -403,7 +418,7 @@ def sweep(args):
     values = {"corner": corner, "header": header, "netlist": netlist, "core": core,
               "ground": core_sparam.ground_return(), "feed": feed, "drive": drive_pwl(), "f0": f"{F0:g}",
               "ac_points": BAND_POINTS, "ac_start": f"{BAND[0]:g}", "ac_stop": f"{BAND[1]:g}",
-              "tstep": f"{TSTEP:g}", "tstop": f"{len(DRIVE_DBM) * STEP + TAIL:g}", "tmax": f"{TMAX:g}"}
+              "tstep": f"{TSTEP:g}", "tmax": f"{TMAX:g}"}
     template = Template((Path(__file__).parent / "point.sp").read_text())
 
     grid = load_grid()
@@ -717,6 +732,12 @@ def readme(results, feed, status, grid_size):
                 for corner, rows in results.items() for r in rows if r["status"] == "failed"]
     if failures:
         text += ["", paragraph(f"Failed: {', '.join(failures)}.")]
+    repeated = [f"point {r['point']} at {corner}" for corner, rows in results.items() for r in rows
+                if r["status"] == "ok" and r["note"]]
+    if repeated:
+        text += ["", paragraph(
+            f"The transient of {', '.join(repeated)} stalled on its last time point, after every measured "
+            "window, and was repeated with a longer tail. Its CPU time counts both runs.")]
     text += ["", paragraph(
         "slow_cold, fast_cold and the low range were not run. Neither mismatch nor the stability of the "
         "amplifier on these loads was checked, and the harmonic loads are whatever the two tuner elements give. "

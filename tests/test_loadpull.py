@@ -313,3 +313,38 @@ def test_point_of_a_known_amplifier(tmp_path, monkeypatch):
     assert float(row["pae_top_pct"]) == pytest.approx(top, abs=0.02)
     assert float(row["s22_max_db"]) == pytest.approx(-20.0, abs=0.01)
     assert float(row["parallel_r_ohm"]) > 0
+
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 5e-25: trouble with q1"
+
+
+def stalling_ngspice(tmp_path, monkeypatch, time):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    first = tmp_path / "first"
+    body = AMPLIFIER.split("\n", 1)[1]
+    script = (f"#!{sys.executable}\nimport os, sys\nif not os.path.exists({str(first)!r}):\n"
+              f"    open({str(first)!r}, 'w').close()\n    print({STALL.format(time=time)!r})\n    sys.exit(1)\n"
+              + body)
+    (bin_dir / "ngspice").write_text(script)
+    (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+
+
+def test_run_stalled_on_its_last_point_is_repeated(tmp_path, monkeypatch):
+    stop = len(sweep.DRIVE_DBM) * sweep.STEP + sweep.TAILS[0]
+    stalling_ngspice(tmp_path, monkeypatch, f"{stop:g}")
+    job, template, values = point_job(tmp_path)
+    sweep.run(job, sweep.Template("* ${point} ${tstop}\n${tuner}\n"), values, 3.0)
+    assert job.row["status"] == "ok"
+    assert "stalled" in job.row["note"]
+    stop = len(sweep.DRIVE_DBM) * sweep.STEP + sweep.TAILS[1]
+    assert (job.folder / "deck.sp").read_text().startswith(f"* 3 {stop:g}")
+
+
+def test_run_stalled_inside_the_windows_fails(tmp_path, monkeypatch):
+    stalling_ngspice(tmp_path, monkeypatch, "5.5e-09")
+    job, template, values = point_job(tmp_path)
+    sweep.run(job, template, values, 3.0)
+    assert job.row["status"] == "failed"
+    assert "exit status 1" in job.row["note"]
