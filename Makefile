@@ -52,7 +52,7 @@ LOADPULL_J ?= 3
 loadpull: osdi
 	@mkdir -p runs/loadpull
 	$(SIGNOFF) sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j $(LOADPULL_J) --out build/signoff/loadpull > runs/loadpull/sim.log 2>&1; echo "exit status $$?" >> runs/loadpull/sim.log
-	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull/spec/loadpull --log runs/loadpull/sim.log --out runs/loadpull
+	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull/spec/loadpull --log runs/loadpull/sim.log --out runs/loadpull --corners-at-once $(LOADPULL_J)
 
 # match values from the core's five-port data in both views at every corner: the most collector power
 # to the load at 60 GHz with S11 and S22 at most -9 dB, S21 at least 9 dB and at least 42 Ohm presented

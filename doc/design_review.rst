@@ -254,10 +254,14 @@ run that covers it. "State" says what the project shows today.
      - blocks pae_op1db
      - The fit maximises the collector power reaching the load with S11 and S22 at -9 dB in both views,
        S21 of at least 9 dB and at least 42 Ohm at the collector, and prints each element's share. Other
-       orders of the network were searched with the same data and constraints.
-     - ``make fit`` (``runs/fit/values.txt``); ``pae_op1db`` and ``wired_pae``; ``tests/test_fit.py``
-     - open: 51.4 % reaches the load, no order holds S22 with more, and PAE at OP1dB stays in the
-       pending list (design failures, "PAE at OP1dB with the efficient output network")
+       orders of the network were searched with the same data and constraints, and lower presented
+       loads were fitted after the wired load-pull.
+     - ``make fit`` (``runs/fit/values.txt``); ``make loadpull`` (``runs/loadpull/``); ``pae_op1db`` and
+       ``wired_pae``; ``tests/test_fit.py``
+     - open: 51.1 % reaches the load, no order holds S22 with more, a lower presented load raises the
+       wired view and lowers the extracted one, and PAE at OP1dB stays in the pending list (design
+       failures, "PAE at OP1dB with the efficient output network" and "Presented load pulling the two
+       views apart")
    * - Y2
      - The gain falls softly from about 3 dBm out, 4 dB under saturation.
      - blocks pae_op1db

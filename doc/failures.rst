@@ -236,3 +236,25 @@ output network give at slow_hot. PAE at OP1dB stays open in the pending list wit
 Reaching 10 % needs less collector capacitance in the wired view (it sets the feed coil's share and the
 band edges) or more voltage room above the CB knee, which are changes to the drawing.
 
+
+Presented load pulling the two views apart
+------------------------------------------
+
+The wired load-pull (``make loadpull``, ``runs/loadpull/``) puts the best PAE at OP1dB at slow_hot near
+24 Ohm in parallel at the collector with the feed coil, well under the 42 Ohm of the landed network. The
+output network was therefore fitted again with lower floors on the presented load (``fit/matches.py
+--efficiency`` on the same core data, S11 and S22 at -9 dB in both views, S21 of at least 9 dB), and each
+fit was run with ``power_high`` and ``wired_power`` at slow_hot:
+
+* 25 Ohm presented, 56.0 % of the collector power to the load (a 155 Ohm collector loading takes 16 %):
+  wired view 9.78 % and OP1dB 10.8 dBm (10.69 % at slow_cold), extracted view 5.90 % and 8.96 dBm. Every
+  S-parameter row held -9 dB in both views and mu rose to 1.078.
+* 32 Ohm presented, 53.9 %: wired view 9.51 %, extracted view 7.12 %.
+* 42 Ohm presented (the landed network), 51.1 %: wired view 8.19 %, extracted view 8.05 %.
+
+The two views move apart as the load falls: the wired view gains what the extracted view loses, and the
+small-signal gain at slow_hot reads 13.8 dB wired against 11.8 dB extracted at 25 Ohm. The wired view puts
+the collector strap's and the CB risers' inductance between the devices and the node that the match
+loads, which the extracted view merges into one node. The cause was not run further. The lower of the
+two views is highest at the landed 42 Ohm, so the landed network was kept. The fit with S22 held only to
+the specification's -8 dB reaches 56.3 % at 42 Ohm, under the about 63 % that 10 % at slow_hot would need at the same collector power.

@@ -643,7 +643,7 @@ def paragraph(text):
     return textwrap.fill("`".join(pieces), width=110, break_on_hyphens=False).replace("\0", " ")
 
 
-def readme(results, feed, status, grid_size):
+def readme(results, feed, status, grid_size, at_once=1):
     corners = list(results)
     first = results[corners[0]]
     center = f"{GRID_CENTER.real:g} {'-' if GRID_CENTER.imag < 0 else '+'} j{abs(GRID_CENTER.imag):g}"
@@ -721,7 +721,9 @@ def readme(results, feed, status, grid_size):
     cpu = {corner: sum(float(r["cpu_s"]) for r in rows if r["cpu_s"]) for corner, rows in results.items()}
     text += ["", "## Run", "", paragraph(
         f"`make loadpull` runs `signoff sim records/loadpull.toml loadpull --corner {','.join(corners)} "
-        "--samples 0 -j 1 --out build/signoff/loadpull`, one corner at a time with two ngspice runs at once, and "
+        f"--samples 0 -j {at_once} --out build/signoff/loadpull`, "
+        + ("one corner at a time" if at_once == 1 else f"{min(at_once, len(corners))} corners at once")
+        + " with two ngspice runs a corner, and "
         "gathers the corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited "
         f"with status {status}. The ngspice runs took {sum(cpu.values()):.0f} CPU seconds in all."), "",
         "| corner | ok | unreachable | failed | ngspice CPU |", "|---|---|---|---|---|"]
@@ -737,11 +739,11 @@ def readme(results, feed, status, grid_size):
     if repeated:
         text += ["", paragraph(
             f"The transient of {', '.join(repeated)} stalled on its last time point, after every measured "
-            "window, and was repeated with a longer tail. Its CPU time counts both runs.")]
+            "window, and was repeated with a longer tail. The CPU time of such a point counts both runs.")]
     text += ["", paragraph(
         "slow_cold, fast_cold and the low range were not run. Neither mismatch nor the stability of the "
         "amplifier on these loads was checked, and the harmonic loads are whatever the two tuner elements give. "
-        "The 3.9 kOhm loading and the wire capacitance of `match_out` are left out with the rest of it, and the "
+        "The collector loading and the wire capacitance of `match_out` are left out with the rest of it, and the "
         "wired view has no mutual inductance."), ""]
     return "\n".join(text)
 
@@ -768,7 +770,7 @@ def gather(args):
     for corner, rows in results.items():
         write_csv(args.out / f"{corner}.csv", rows, f"{corner}, wired view, {len(rows)} load points")
     plot(args.out / "contours.png", results, "make loadpull, wired view")
-    (args.out / "README.md").write_text(readme(results, feeds.pop(), status, len(grids.pop())))
+    (args.out / "README.md").write_text(readme(results, feeds.pop(), status, len(grids.pop()), args.corners_at_once))
 
     failed = sum(r["status"] == "failed" for rows in results.values() for r in rows)
     for corner, rows in results.items():
@@ -791,6 +793,7 @@ def main(argv=None):
     record.add_argument("--log", type=Path, required=True, help="signoff's log ending in its exit status")
     record.add_argument("--out", type=Path, default=ROOT / "runs" / "loadpull")
     record.add_argument("--corner", choices=CORNERS, action="append", help="default: all three")
+    record.add_argument("--corners-at-once", type=int, default=1, help="signoff's -j of the run (default 1)")
     args = parser.parse_args(argv)
 
     if args.command == "sweep":
