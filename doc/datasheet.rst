@@ -148,9 +148,10 @@ simulation failure, but no damage limit of the input is claimed.
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed below over the five corners. Figures come from one
-``signoff run signoff/pa60.toml`` on the extracted core (capacitance only) with the matches and the CE
-bias as schematic blocks, except those of the model rows, which come from the Verilog-A model fitted to
+Every row of the specification is listed below over the five corners. Figures come from the
+``signoff run signoff/pa60.toml --release`` of ``make release`` (``runs/release/``) on the extracted core
+(capacitance only) with the matches and the CE bias as schematic blocks, except those of the wired rows,
+which come from the wired core of ``bench/wired.py`` in the same run, and those of the model rows, which come from the Verilog-A model fitted to
 that run's own transistor sweeps. The mu rows also run at 2.85, 3.0 and 3.15 V at every corner, and Typ
 is the value at 3.0 V. The VB2 shift runs at 85 C and 3.15 V at every corner. Rows with samples run ten
 fixed-seed mismatch samples at tt, and Typ is their mean. Stretch rows are printed and gate nothing.
@@ -162,7 +163,9 @@ names pa_core as extracted by Magic.
 PAE at OP1dB is missed at slow_hot and slow_cold. At OP1dB the collector trough reaches VB2 and the
 collector's fundamental current approaches the core's DC current, and the output network that holds S11
 and S22 at -9 dB across the band in both views brings 51 % of the collector's power to the load. The
-attempts are recorded in the design failures. The model's peak PAE is set by a supply current linear in
+wired load-pull (``make loadpull``, ``runs/loadpull/``) reaches 14.2 % at slow_hot with a lumped tuner at
+about 24 Ohm, where S22 is -5.6 dB. Networks fitted to present 25 or 32 Ohm with S22 held raise the wired
+view but lower the extracted core's figure. The attempts are recorded in the design failures. The model's peak PAE is set by a supply current linear in
 the output amplitude (see the model section).
 
 Typical curves
@@ -183,7 +186,7 @@ All curves come from the extracted core, at the corners of the electrical table.
 .. figure:: datasheet/mu.png
 
    mu from 1 to 300 GHz, both ranges (``sparam_wide`` testbench of ``records/datasheet.toml``). Its
-   least value is 1.011 at fast_cold.
+   least value is 1.0031 at slow_hot, near 300 GHz.
 
 .. figure:: datasheet/vb2.png
 
@@ -238,5 +241,6 @@ collector feed coil's resistor written for Q = 1, which is caught both by the mo
 model's own OP1dB at slow_hot.
 
 ``make release`` runs ``signoff run --release`` on each configuration and keeps the logs in
-``runs/release/``. The logs there come from an earlier design and were not rerun on this one. A release
+``runs/release/``. The logs there come from this design: pa_core reads SIGNOFF PASS, and pa60 reads
+SIGNOFF FAIL, because the release bars allow nothing open and PAE at OP1dB is missed in both views. A release
 of pa60 would need PAE at OP1dB cleared.

@@ -21,6 +21,8 @@ NETLISTS = {
     "dc": "extracted core",
     "bias_loop": "extracted core",
     "wiring": "schematic core with the wiring table",
+    "wired_sparam": "wired core: schematic core with the wiring table and the extracted capacitors",
+    "wired_power": "wired core: schematic core with the wiring table and the extracted capacitors",
     "model": "model fitted to the extracted core",
 }
 DASH = "\\-"

@@ -129,6 +129,15 @@ load up to VSWR 4 keeps the junction within 125 C, at 3 dB more drive loads up t
 more drive even 50 Ohm takes the hottest junction to 128 C. The CB collector-base peak reaches at most 4.86 V,
 under the model's 5.1 V.
 
+`make loadpull` (`runs/loadpull/`) loads the collector of the wired core with a lumped Q = 10 tuner in
+place of the output match at tt, slow_hot and fast_hot, 37 loads a corner. At slow_hot the best PAE at
+OP1dB is 14.2 % with 12.3 dBm, at 23.7 Ohm in parallel at the collector with the feed coil, and no load
+of the grid holds S22 to -8 dB with the tuner as the match. Networks fitted to present 25 and 32 Ohm with
+S11 and S22 at -9 dB raise PAE at OP1dB at slow_hot in the wired view to 9.78 and 9.51 % but lower it in
+the extracted view to 5.90 and 7.12 %, so the 42 Ohm network stays (design failures, "Presented load
+pulling the two views apart"). These are `power_high` and `wired_power` runs at slow_hot on trial copies
+of the matches, not the landed design.
+
 ## Use
 
 | command | what it does |
