@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparam power_high power_low dc bias_loop wired_sparam wired_power model
 
-.PHONY: all osdi typical check test signoff release loadpull cpu margins mismatch crossings thermal ruggedness compression datasheet touchstone fit
+.PHONY: all osdi typical check test signoff release loadpull loadpull-extracted cpu margins mismatch crossings thermal ruggedness compression datasheet touchstone fit
 
 all: osdi gds typical
 
@@ -53,6 +53,12 @@ loadpull: osdi
 	@mkdir -p runs/loadpull
 	$(SIGNOFF) sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j $(LOADPULL_J) --out build/signoff/loadpull > runs/loadpull/sim.log 2>&1; echo "exit status $$?" >> runs/loadpull/sim.log
 	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull/spec/loadpull --log runs/loadpull/sim.log --out runs/loadpull --corners-at-once $(LOADPULL_J)
+
+# the same load-pull on the extracted core at slow_hot, the locked rows' view, eight ngspice runs at once
+loadpull-extracted: osdi
+	@mkdir -p runs/loadpull_extracted
+	$(SIGNOFF) sim records/loadpull.toml loadpull_extracted --corner slow_hot --samples 0 -j 1 --out build/signoff/loadpull_extracted > runs/loadpull_extracted/sim.log 2>&1; echo "exit status $$?" >> runs/loadpull_extracted/sim.log
+	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull_extracted/spec/loadpull_extracted --log runs/loadpull_extracted/sim.log --out runs/loadpull_extracted --corner slow_hot --view extracted --make "make loadpull-extracted" --runs-at-once 8
 
 # match values from the core's five-port data in both views at every corner: the most collector power
 # to the load at 60 GHz with S11 and S22 at most -9 dB, S21 at least 9 dB and at least 42 Ohm presented

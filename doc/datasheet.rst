@@ -164,7 +164,8 @@ PAE at OP1dB is missed at slow_hot and slow_cold. At OP1dB the collector trough 
 collector's fundamental current approaches the core's DC current, and the output network that holds S11
 and S22 at -9 dB across the band in both views brings 51 % of the collector's power to the load. The
 wired load-pull (``make loadpull``, ``runs/loadpull/``) reaches 14.2 % at slow_hot with a lumped tuner at
-about 24 Ohm, where S22 is -5.6 dB. Networks fitted to present 25 or 32 Ohm with S22 held raise the wired
+about 24 Ohm, where S22 is -5.6 dB, and the extracted core reaches 12.0 % at about 35 Ohm
+(``make loadpull-extracted``). Networks fitted to present 25 or 32 Ohm with S22 held raise the wired
 view but lower the extracted core's figure. The attempts are recorded in the design failures. The model's peak PAE is set by a supply current linear in
 the output amplitude (see the model section).
 

@@ -255,6 +255,11 @@ fit was run with ``power_high`` and ``wired_power`` at slow_hot:
 The two views move apart as the load falls: the wired view gains what the extracted view loses, and the
 small-signal gain at slow_hot reads 13.8 dB wired against 11.8 dB extracted at 25 Ohm. The wired view puts
 the collector strap's and the CB risers' inductance between the devices and the node that the match
-loads, which the extracted view merges into one node. The cause was not run further. The lower of the
+loads, which the extracted view merges into one node. The same load-pull on the extracted core
+(``make loadpull-extracted``, ``runs/loadpull_extracted/``, slow_hot) puts its best PAE at OP1dB, 12.0 % with
+11.73 dBm, at 35.2 Ohm in parallel with the feed coil, and every load within one point of it lies between 32
+and 41 Ohm, against 24 to 29 Ohm in the wired view. The two views want loads 1.5 times apart, and neither
+optimum holds S22 with the tuner as the match (-5.3 dB extracted, -5.6 dB wired). Why the views part was
+not run further. The lower of the
 two views is highest at the landed 42 Ohm, so the landed network was kept. The fit with S22 held only to
 the specification's -8 dB reaches 56.3 % at 42 Ohm, under the about 63 % that 10 % at slow_hot would need at the same collector power.

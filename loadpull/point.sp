@@ -1,4 +1,4 @@
-* pa60 load-pull point ${point} at corner ${corner}, wired core
+* pa60 load-pull point ${point} at corner ${corner}, ${view} core
 .include "${header}"
 .include "${netlist}"
 ${core}
@@ -25,7 +25,7 @@ rsource emf rfin 50
 
 xin rfin base_lower base_upper feed 0 match_in
 xbias feed vcc 0 iref range loop loop ce_bias
-xcore base_lower base_upper coll vcc core_gnd pa_core_wired
+xcore base_lower base_upper coll vcc core_gnd ${core_name}
 
 * core ground return as in pa60
 ${ground}

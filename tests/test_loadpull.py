@@ -348,3 +348,29 @@ def test_run_stalled_inside_the_windows_fails(tmp_path, monkeypatch):
     sweep.run(job, template, values, 3.0)
     assert job.row["status"] == "failed"
     assert "exit status 1" in job.row["note"]
+
+
+def test_gather_names_the_extracted_view(tmp_path):
+    run_folder(tmp_path, ["slow_hot"])
+    out = tmp_path / "out"
+    status = sweep.main(["gather", "--run", str(tmp_path / "run"), "--log", str(tmp_path / "sim.log"),
+                         "--out", str(out), "--corner", "slow_hot", "--view", "extracted",
+                         "--make", "make loadpull-extracted"])
+    assert status == 0
+    text = (out / "README.md").read_text()
+    assert "# Collector load-pull at 60 GHz, extracted view" in text
+    assert "The extracted `pa_core`" in text and "bench/wired.py" not in text
+    assert "tt, slow_cold, fast_hot, fast_cold and the low range were not run" in " ".join(text.split())
+    assert "extracted view" in (out / "slow_hot.csv").read_text().splitlines()[0]
+
+
+def test_extracted_view_needs_the_netlists_pa_core(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(MATCH_OUT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_hot")
+    monkeypatch.setenv("SIGNOFF_VDD", "2.85")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert sweep.main(["sweep", "--view", "extracted", "--points", "0"]) == 1
+    assert not list(tmp_path.glob("p00"))

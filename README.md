@@ -133,7 +133,9 @@ under the model's 5.1 V.
 `make loadpull` (`runs/loadpull/`) loads the collector of the wired core with a lumped Q = 10 tuner in
 place of the output match at tt, slow_hot and fast_hot, 37 loads a corner. At slow_hot the best PAE at
 OP1dB is 14.2 % with 12.3 dBm, at 23.7 Ohm in parallel at the collector with the feed coil, and no load
-of the grid holds S22 to -8 dB with the tuner as the match. Networks fitted to present 25 and 32 Ohm with
+of the grid holds S22 to -8 dB with the tuner as the match. `make loadpull-extracted` (`runs/loadpull_extracted/`) does the
+same on the extracted core at slow_hot: its best is 12.0 % with 11.73 dBm at 35.2 Ohm, with the loads within
+one point between 32 and 41 Ohm. Networks fitted to present 25 and 32 Ohm with
 S11 and S22 at -9 dB raise PAE at OP1dB at slow_hot in the wired view to 9.78 and 9.51 % but lower it in
 the extracted view to 5.90 and 7.12 %, so the 42 Ohm network stays (design failures, "Presented load
 pulling the two views apart"). These are `power_high` and `wired_power` runs at slow_hot on trial copies
@@ -148,6 +150,7 @@ of the matches, not the landed design.
 | `make check` | runs the measurement and netlist tests, then `signoff run` on each configuration in `signoff/` |
 | `make release` | runs `signoff run --release` on each configuration and keeps each verdict in `runs/release/` |
 | `make loadpull` | records the load-pull sweep of the wired core over a lumped Q = 10 tuner at tt, slow_hot and fast_hot in `runs/loadpull/` |
+| `make loadpull-extracted` | records the same sweep on the extracted core at slow_hot in `runs/loadpull_extracted/` |
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |
 | `make margins` | records mu to 300 GHz in the wired view with the wiring table scaled 0 to 4 in `runs/margins/` |

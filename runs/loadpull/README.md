@@ -48,9 +48,9 @@ match, so the output match must add loss or a second section.
 ## Run
 
 `make loadpull` runs `signoff sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j 
-3 --out build/signoff/loadpull`, 3 corners at once with two ngspice runs a corner, and gathers the corners'
-`loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited with status 0. The ngspice
-runs took 25324 CPU seconds in all.
+3 --out build/signoff/loadpull`, 3 corners at once with 2 ngspice runs at once in each, and gathers the
+corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited with status 0. The
+ngspice runs took 25324 CPU seconds in all.
 
 | corner | ok | unreachable | failed | ngspice CPU |
 |---|---|---|---|---|
