@@ -55,10 +55,10 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 
 Figures come from the clean-clone `.ci/run` of the revision before this text (`signoff run
 signoff/pa60.toml`, extracted core, or the wired view of `bench/wired.py`), whose specification rows took
-1389 s on 8 cores; `make release` on the same design (`runs/release/`) gives the same figures. PAE at OP1dB
+1422 s on 8 cores; `make release` on the same design (`runs/release/`) gives the same figures. PAE at OP1dB
 misses in both views and stands in `signoff/pending`. The peak-PAE stretch row misses too and gates
-nothing. All four faults are caught in that run (847 s), pa_core reads SIGNOFF PASS, and the whole run took
-2288 s, over the 30-minute aim, which is open in the pending list.
+nothing. All four faults are caught in that run (790 s), pa_core reads SIGNOFF PASS, and the whole run took
+2263 s, over the 30-minute aim, which is open in the pending list.
 
 ## Layout
 
