@@ -58,7 +58,7 @@ loadpull: osdi
 loadpull-extracted: osdi
 	@mkdir -p runs/loadpull_extracted
 	$(SIGNOFF) sim records/loadpull.toml loadpull_extracted --corner slow_hot --samples 0 -j 1 --out build/signoff/loadpull_extracted > runs/loadpull_extracted/sim.log 2>&1; echo "exit status $$?" >> runs/loadpull_extracted/sim.log
-	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull_extracted/spec/loadpull_extracted --log runs/loadpull_extracted/sim.log --out runs/loadpull_extracted --corner slow_hot --view extracted --make "make loadpull-extracted" --runs-at-once 8
+	$(PYTHON) loadpull/sweep.py gather --run build/signoff/loadpull_extracted/spec/loadpull_extracted --log runs/loadpull_extracted/sim.log --out runs/loadpull_extracted --corner slow_hot --make "make loadpull-extracted"
 
 # match values from the core's five-port data in both views at every corner: the most collector power
 # to the load at 60 GHz with S11 and S22 at most -9 dB, S21 at least 9 dB and at least 42 Ohm presented
