@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +21,6 @@ F0 = power_bench.F0
 IREF = power_bench.IREF
 IDLE = power_bench.IDLE
 STEP = power_bench.STEP
-SETTLE = power_bench.SETTLE
 SMALL = power_bench.SMALL
 
 # One stepped sweep a range on the transistors: -25 dBm, then -16 to +8 dBm in 1.5 dB steps,
@@ -32,8 +32,7 @@ STEPS = 17
 MODEL_STEPS = 25
 
 
-def windows(steps):
-    return [(IDLE + k * STEP + SETTLE, IDLE + (k + 1) * STEP) for k in range(steps + 1)]
+windows = power_bench.windows
 
 
 def settings(level, steps):
@@ -42,7 +41,7 @@ def settings(level, steps):
 
 
 def transistor_sweep(folder, rng, level, vdd):
-    stop = IDLE + (STEPS + 1) * STEP
+    stop = power_bench.sweep_stop(STEPS)
     data = power_bench.simulate(folder, f"transistors_{rng}", settings(level, STEPS), stop)
     last = windows(STEPS)[-1]
     return power.analyse(data, windows(STEPS), F0, vdd, IREF), power_bench.vcb_peak(data, *last)
@@ -53,7 +52,7 @@ def transistor_sweep(folder, rng, level, vdd):
 def model_deck(folder, rng, level, card):
     text = (ROOT / "bench" / "power.sp").read_text()
     swaps = [
-        (r"(?m)^\.include \.\./circuit/pa60\.sp$", ".include model.spice"),
+        (r"(?m)^\.include \.\./circuit/pa60\.sp$", f".include model_{rng}.spice"),
         (r"(?m)^\.param vdd=.*$", ""),
         (r"(?m)^iref sup iref 100u$", ""),
         (r"(?m)^xdut rfin rfout vcc 0 iref range pa60$", "ndut rfin rfout vcc 0 range pa60m"),
@@ -63,13 +62,14 @@ def model_deck(folder, rng, level, card):
         (r"(?m)^wrdata power\.txt emf out icc vb2 coll$", f"wrdata model_{rng}.txt emf out icc"),
         (r"(?m)^\.param range_level=.*$",
          ".param " + " ".join(f"{k}={v}" for k, v in settings(level, MODEL_STEPS).items())),
-        (r"(?m)^tran .*$", f"tran 0.4p {IDLE + (MODEL_STEPS + 1) * STEP:.4g} 0 0.4p"),
+        (r"(?m)^tran .*$", f"tran 0.4p {power_bench.sweep_stop(MODEL_STEPS):.6g} 0 0.4p"),
     ]
     for pattern, new in swaps:
         text, count = re.subn(pattern, new, text)
         if count != 1:
             sys.exit(f"model: the power testbench deck has {count} lines matching {pattern!r}, expected one")
-    (folder / "model.spice").write_text(card + "\n")
+    # a card file for each range, because the two ranges run side by side
+    (folder / f"model_{rng}.spice").write_text(card + "\n")
     header = os.environ["SIGNOFF_HEADER"]
     path = folder / f"model_{rng}.sp"
     body = text.split("\n", 1)[1]
@@ -78,9 +78,17 @@ def model_deck(folder, rng, level, card):
 
 
 def model_sweep(folder, rng, level, card, vdd):
-    data = power_bench.run(folder, model_deck(folder, rng, level, card), IDLE + (MODEL_STEPS + 1) * STEP)
+    data = power_bench.run(folder, model_deck(folder, rng, level, card), power_bench.sweep_stop(MODEL_STEPS))
     # the model draws IREF inside Iq
     return power.analyse(data, windows(MODEL_STEPS), F0, vdd, 0.0)
+
+
+# The two ranges are separate decks in separate files, so their ngspice runs (one thread each) go
+# side by side; a failure in either stops the testbench as it would run alone.
+def both(levels, run):
+    with ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        futures = {rng: pool.submit(run, rng, level) for rng, level in levels.items()}
+        return {rng: future.result() for rng, future in futures.items()}
 
 
 def show(label, steps):
@@ -96,9 +104,10 @@ def main():
     levels = {"high": os.environ["SIGNOFF_VLOGIC"], "low": 0}
 
     # transistors, then the fit of each range
+    swept = both(levels, lambda rng, level: transistor_sweep(folder, rng, level, vdd))
     measured, limits, values, peaks = {}, {}, {}, {}
     for rng, level in levels.items():
-        steps, peak = transistor_sweep(folder, rng, level, vdd)
+        steps, peak = swept[rng]
         peaks[rng] = peak
         one = power.compression(steps, 1.0)
         if one is None:
@@ -119,7 +128,7 @@ def main():
     card = params.card(params.read(folder / "fit.params"))
 
     # the model through the same source and load, at the same steps and on into saturation
-    modelled = {rng: model_sweep(folder, rng, level, card, vdd) for rng, level in levels.items()}
+    modelled = both(levels, lambda rng, level: model_sweep(folder, rng, level, card, vdd))
 
     errors = {}
     for rng in levels:

@@ -16,10 +16,13 @@ from measure import power, stages  # noqa: E402
 F0 = 60e9
 IREF = 100e-6
 
-# sweep and dwell timing
+# Sweep and dwell timing. A drive step lasts 1 ns and is measured over its last 0.6 ns (36 periods),
+# after 0.4 ns in which the matches (Q near 10, 53 ps) ring out. The bias feed and the junctions go on
+# warming for tens of ns, so a longer step reads a little more: at tt PAE at OP1dB 10.72 % with 1 ns
+# steps, 10.78 % with 1.5 ns and 10.90 % with 3 ns, OP1dB 12.03, 12.07 and 12.14 dBm (reltol 1e-4).
 IDLE = 1e-9
-STEP = 1.5e-9
-SETTLE = 0.5e-9
+STEP = 1.0e-9
+SETTLE = 0.4e-9
 SMALL = -25.0
 STEPS = 18
 DWELL = 15e-9
@@ -29,6 +32,37 @@ DWELL_IDLE = 3e-9
 # point. From -12 dBm the first sweep reaches 2 dB compression at every corner, and a second costs
 # as much again.
 STARTS = (-12.0, -2.0, 8.0)
+
+# A transient is causal, so a sweep cut short holds the same steps, to the last printed digit, as the
+# first steps of the full sweep from the same start (compared at tt on the extracted core). Where a run
+# needs only its 1 dB point, the first sweep from each start therefore stops at the drive by which that
+# point is passed at every corner with a step or two to spare: -1 dBm in the wired view (passed by
+# -3 dBm at slow_hot, the latest) and 0 dBm on the extracted core (by -2 dBm at slow_hot, outside the
+# dwell's condition). The full sweep follows only where the short one falls short. The low range
+# (passed only by +4 dBm at fast_hot) and the runs with a dwell (2 dB by +3 dBm) sweep in full.
+REACH_DBM = {"wired": -1.0, "extracted": 0.0}
+
+
+# a time on the femtosecond grid, so that the last window's end and the transient's stop are one float
+def fs(seconds):
+    return round(seconds * 1e15) / 1e15
+
+
+# the measured part of each drive step, the smallest drive's first, and the time at which they end
+def windows(steps):
+    return [(fs(IDLE + k * STEP + SETTLE), fs(IDLE + (k + 1) * STEP)) for k in range(steps + 1)]
+
+
+def sweep_stop(steps):
+    return fs(IDLE + (steps + 1) * STEP)
+
+
+# the step counts to try from one start: the short sweep to reach_dbm, then the full one
+def lengths(start, reach_dbm):
+    if reach_dbm is None:
+        return (STEPS,)
+    short = int(round(reach_dbm - start)) + 1
+    return (short, STEPS) if 1 <= short < STEPS else (STEPS,)
 
 
 def deck(folder, name, settings, stop, view=None):
@@ -44,7 +78,7 @@ def deck(folder, name, settings, stop, view=None):
     else:
         text = wired_deck(text, view)
     text = re.sub(r"(?m)^\.param range_level=.*$", ".param " + " ".join(f"{key}={value}" for key, value in settings.items()), text)
-    text = re.sub(r"(?m)^tran .*$", f"tran 0.4p {stop:.4g} 0 0.4p", text)
+    text = re.sub(r"(?m)^tran .*$", f"tran 0.4p {stop:.6g} 0 0.4p", text)
     text = text.replace("wrdata power.txt", f"wrdata {name}.txt")
 
     header = os.environ["SIGNOFF_HEADER"]
@@ -110,22 +144,23 @@ def run(folder, path, stop):
     return data
 
 
-def sweep(folder, level, start, vdd, view=None):
+def sweep(folder, level, start, vdd, view=None, steps=STEPS):
     settings = {"range_level": level, "f0": F0, "tidle": IDLE, "tstep": STEP, "pfirst": SMALL,
-                "pstart": start, "pstep": 1, "nstep": STEPS, "pdwell": -200}
-    stop = IDLE + (STEPS + 1) * STEP
+                "pstart": start, "pstep": 1, "nstep": steps, "pdwell": -200}
+    stop = sweep_stop(steps)
     prefix = {None: "sweep", "stages": "stages_sweep"}.get(view, "wired_sweep")
-    data = simulate(folder, f"{prefix}{start:+.0f}", settings, stop, view)
-    windows = [(IDLE + k * STEP + SETTLE, IDLE + (k + 1) * STEP) for k in range(STEPS + 1)]
+    name = f"{prefix}{start:+.0f}" + ("" if steps == STEPS else f"_to{start + steps - 1:+.0f}")
+    data = simulate(folder, name, settings, stop, view)
+    measured = windows(steps)
     if view == "stages":
-        return power.analyse(data, windows, F0, vdd, IREF), stages.stages(data, windows, F0)
-    return power.analyse(data, windows, F0, vdd, IREF)
+        return power.analyse(data, measured, F0, vdd, IREF), stages.stages(data, measured, F0)
+    return power.analyse(data, measured, F0, vdd, IREF)
 
 
 def dwell(folder, level, drive, vdd):
     settings = {"range_level": level, "f0": F0, "tidle": DWELL_IDLE, "tstep": STEP, "pfirst": SMALL,
                 "pstart": SMALL, "pstep": 1, "nstep": -1, "pdwell": f"{drive:.4f}"}
-    stop = DWELL_IDLE + DWELL
+    stop = fs(DWELL_IDLE + DWELL)
     data = simulate(folder, "dwell", settings, stop)
 
     idle = power.average(data["time"], data["vb2"], IDLE, DWELL_IDLE)
@@ -199,14 +234,21 @@ def main(mode, wired=False):
         except (OSError, KeyError, ValueError) as error:
             sys.exit(f"power: wired view: {error}")
 
+    # Only the high range on the extracted core at the VB2 shift row's condition dwells, at its
+    # 2 dB point; every other run needs its 1 dB point alone.
+    dwells = mode == "high" and not wired and shift_condition()
+    reach = None if mode == "low" or dwells else REACH_DBM["wired" if wired else "extracted"]
     for start in STARTS:
-        steps = sweep(folder, level, start, vdd, view)
-        gain = power.gain_ss_db(steps)
-        op1 = power.compression(steps, 1.0)
-        two = power.compression(steps, 2.0)
-        # the low range and the wired view have no dwell, so they need no 2 dB point
-        if two is not None or (op1 is not None and (mode == "low" or wired)):
-            break
+        for count in lengths(start, reach):
+            steps = sweep(folder, level, start, vdd, view, count)
+            gain = power.gain_ss_db(steps)
+            op1 = power.compression(steps, 1.0)
+            two = power.compression(steps, 2.0)
+            if (two if dwells else op1) is not None:
+                break
+        else:
+            continue
+        break
 
     for step in steps:
         print(f"# {step.pavs_dbm:8.2f} dBm in {step.pout_dbm:8.2f} dBm out {step.gain_db:7.2f} dB "
@@ -217,7 +259,7 @@ def main(mode, wired=False):
         return 0
     print(f"op1db_dbm = {op1.pout_dbm:.4f}")
     print(f"pae_op1db_pct = {op1.pae_pct:.4f}")
-    if mode == "low" or two is None or wired or not shift_condition():
+    if not dwells or two is None:
         return 0
 
     shift, late, peak = dwell(folder, level, two.pavs_dbm, vdd)

@@ -1,7 +1,7 @@
 * pa60 60 GHz power sweep from a 50 ohm source
 .include ../circuit/pa60.sp
 .param vdd=3.0 vlogic=1.2
-.param range_level={vlogic} f0=60e9 tidle=1n tstep=1.5n pfirst=-25 pstart=-16 pstep=1 nstep=18 pdwell=-200
+.param range_level={vlogic} f0=60e9 tidle=1n tstep=1n pfirst=-25 pstart=-12 pstep=1 nstep=18 pdwell=-200
 .param tsweep={(nstep+1)*tstep}
 
 * supply through the package feed
@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(emf) v(rfout) i(vicc) v(xdut.xcore.vb2) v(xdut.coll)
-tran 0.4p 29.5n 0 0.4p
+tran 0.4p 20n 0 0.4p
 let emf = v(emf)
 let out = v(rfout)
 let icc = i(vicc)

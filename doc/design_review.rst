@@ -23,8 +23,9 @@ run that covers it. "State" says what the project shows today.
      - A power sweep as separate runs of about 20 ns a drive step, at five corners with the supply and
        temperature points and the model bench, needs about 150 minutes of CI on 8 cores.
      - blocks CI
-     - One stepped-amplitude transient a sweep (1.5 ns steps), a 15 ns dwell only where the VB2 shift is
-       measured, a damping rppd in the VCC decoupling. The RF arrays were one kit instance with ``m``
+     - One stepped-amplitude transient a sweep (1 ns steps, cut short past the compression point that the
+       run needs), a 15 ns dwell only where the VB2 shift is measured, the model testbench's two ranges
+       side by side, a damping rppd in the VCC decoupling. The RF arrays were one kit instance with ``m``
        until W2 and V3 replaced them with one instance a cell.
      - ``runs/cpu_seconds.csv`` (CPU seconds a bench at tt) and the CI wall time; ``tests/test_multiplier.py``
        (m = 30 draws thirty times one cell's current)

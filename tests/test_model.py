@@ -198,4 +198,4 @@ def test_model_deck_follows_the_power_testbench(tmp_path, monkeypatch):
     for line in ("rsource emf rfin 50", "rload rfout 0 50", "lsup sup sup_l 0.5n"):
         assert line in source and line in text
     assert f"nstep={bench.MODEL_STEPS}" in text
-    assert (tmp_path / "model.spice").read_text().startswith(".model pa60m pa60 ")
+    assert (tmp_path / "model_high.spice").read_text().startswith(".model pa60m pa60 ")
