@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparam power_high power_low dc bias_loop wired_sparam wired_power model
 
-.PHONY: all osdi typical check test signoff release loadpull loadpull-extracted cpu margins mismatch crossings thermal ruggedness compression datasheet touchstone fit
+.PHONY: all osdi typical check test signoff release loadpull loadpull-extracted cpu margins mismatch crossings thermal ruggedness compression datasheet touchstone fit views
 
 all: osdi gds typical
 
@@ -70,6 +70,14 @@ fit: osdi gds
 	  $(PYTHON) fit/matches.py --extracted build/signoff/fit/spec/core_sparam --wired build/signoff/fit/spec/core_sparam_wired \
 	    --efficiency --target -9 --gain-floor 9 --load-floor 42 --iterations 200; } > runs/fit/values.txt
 	@cat runs/fit/values.txt
+
+# the core's collector and base admittance at 60 GHz at slow_hot in both views, and in the wired view with
+# each group of wiring rows taken out in turn
+VIEWS := views_extracted views_wired views_collector views_collector_l views_collector_r views_base views_vb2 views_ground
+views: osdi gds
+	@mkdir -p runs/views
+	$(SIGNOFF) sim records/views.toml $(VIEWS) --corner slow_hot --samples 0 --out build/signoff/views > runs/views/sim.log 2>&1; echo "exit status $$?" >> runs/views/sim.log
+	$(PYTHON) -m measure.views --run build/signoff/views/spec --corner slow_hot --out runs/views/README.md $(VIEWS)
 
 # junction temperatures at 2 dB compression at fast_hot on the extracted core, settled by held passes;
 # make ruggedness starts from this record

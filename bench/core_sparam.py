@@ -79,11 +79,40 @@ def ground_return():
     return "\n".join(" ".join("0" if token == "gnd" else token for token in tokens) for tokens in picked)
 
 
-def wired_core(netlist, table):
+# The views record takes groups of wiring rows out of the wired view to find what parts it from the
+# extracted one. A row is scaled by a millionth rather than zeroed, so that every inductor and resistor
+# of the wired core stays a valid element.
+QUIET = 1e-6
+WHAT = {"rl": ("resistance_ohm", "inductance_ph"), "r": ("resistance_ohm",), "l": ("inductance_ph",)}
+
+
+def quieted(rows, drop):
+    if drop is None:
+        return rows
+    names, _, what = drop.partition(":")
+    prefixes = tuple(name for name in names.split(",") if name)
+    if not prefixes or what not in WHAT:
+        raise ValueError(f"--drop {drop!r}: expected PREFIX[,PREFIX...]:rl, :r or :l")
+    out, hit = [], set()
+    for row in rows:
+        row = dict(row)
+        stem = re.sub(r"[0-9]+[ab]?$", "", row["name"])
+        if stem in prefixes:
+            hit.add(stem)
+            for key in WHAT[what]:
+                row[key] = f"{float(row[key]) * QUIET:.6e}"
+        out.append(row)
+    missing = sorted(set(prefixes) - hit)
+    if missing:
+        raise ValueError(f"--drop: no wiring row is named {', '.join(missing)}")
+    return out
+
+
+def wired_core(netlist, table, drop=None):
     import wired
 
     schematic = (ROOT / "circuit" / "pa_core.sp").read_text()
-    rows = wired.read_table(table)
+    rows = quieted(wired.read_table(table), drop)
     return wired.wired_core(schematic, rows, netlist, 1.0), "pa_core_wired"
 
 
@@ -178,14 +207,17 @@ def main():
     parser.add_argument("--start", type=float, default=40e9)
     parser.add_argument("--stop", type=float, default=80e9)
     parser.add_argument("--points", type=int, default=81)
+    parser.add_argument("--drop", help="wiring rows to scale by a millionth in the wired view, as PREFIX[,PREFIX...]:rl|r|l")
     args = parser.parse_args()
+    if args.drop and not args.wired:
+        raise ValueError("--drop needs --wired")
     if not args.start < F0 < args.stop:
         raise ValueError(f"the sweep must hold {F0 / 1e9:g} GHz")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     subckt(netlist, "pa_core")
-    core = wired_core(netlist, args.table) if args.wired else ("", "pa_core")
+    core = wired_core(netlist, args.table, args.drop) if args.wired else ("", "pa_core")
     network = run(folder, deck(netlist, core, args.start, args.stop, args.points), args.points)
 
     s21 = np.interp(F0, network.f, np.abs(network.s[:, 1, 0]))

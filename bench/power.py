@@ -34,12 +34,13 @@ DWELL_IDLE = 3e-9
 STARTS = (-12.0, -2.0, 8.0)
 
 # A transient is causal, so a sweep cut short holds the same steps, to the last printed digit, as the
-# first steps of the full sweep from the same start (compared at tt on the extracted core). Where a run
-# needs only its 1 dB point, the first sweep from each start therefore stops at the drive by which that
-# point is passed at every corner with a step or two to spare: -1 dBm in the wired view (passed by
-# -3 dBm at slow_hot, the latest) and 0 dBm on the extracted core (by -2 dBm at slow_hot, outside the
-# dwell's condition). The full sweep follows only where the short one falls short. The low range
-# (passed only by +4 dBm at fast_hot) and the runs with a dwell (2 dB by +3 dBm) sweep in full.
+# first steps of the full sweep from the same start (compared at tt on the extracted core, with 1.5 ns
+# and with 1 ns steps). Where a run needs only its 1 dB point, the first sweep from each start therefore
+# stops at the drive by which that point is passed at every corner with a step or two to spare: -1 dBm
+# in the wired view (passed by -3 dBm at slow_hot, the latest) and 0 dBm on the extracted core (by
+# -2 dBm at slow_hot, outside the dwell's condition). The full sweep follows only where the short one
+# falls short. The low range (passed only by +4 dBm at fast_hot) and the runs with a dwell (2 dB by
+# +3 dBm) sweep in full.
 REACH_DBM = {"wired": -1.0, "extracted": 0.0}
 
 

@@ -119,7 +119,7 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - Value
      - Run (extracted core unless named)
    * - CB collector-base peak at 2 dB compression
-     - 4.01 V
+     - 4.00 V
      - ``power_high`` testbench (``vcb_peak_v``), fast_hot at 3.15 V
    * - CB collector-base peak at +8 dBm available
      - 4.51 V
@@ -152,7 +152,10 @@ Every row of the specification is listed below over the five corners. Figures co
 ``signoff run signoff/pa60.toml --release`` of ``make release`` (``runs/release/``) on the extracted core
 (capacitance only) with the matches and the CE bias as schematic blocks, except those of the wired rows,
 which come from the wired core of ``bench/wired.py`` in the same run, and those of the model rows, which come from the Verilog-A model fitted to
-that run's own transistor sweeps. The mu rows also run at 2.85, 3.0 and 3.15 V at every corner, and Typ
+that run's own transistor sweeps. The power rows step the available power in 1 dB steps of 1 ns and measure
+each step's last 0.6 ns, with ngspice at a reltol of 1e-4; steps of 1.5 ns read PAE at OP1dB about 0.06
+point higher at tt, and 3 ns steps 0.2 point higher, as the bias feed and the junctions warm on (design
+failures, "Newton tolerance drifting the power sweep"). The mu rows also run at 2.85, 3.0 and 3.15 V at every corner, and Typ
 is the value at 3.0 V. The VB2 shift runs at 85 C and 3.15 V at every corner. Rows with samples run ten
 fixed-seed mismatch samples at tt, and Typ is their mean. Stretch rows are printed and gate nothing.
 signoff's own table labels these rows as met "on the schematic", although the netlist of every run
@@ -166,7 +169,9 @@ and S22 at -9 dB across the band in both views brings 51 % of the collector's po
 wired load-pull (``make loadpull``, ``runs/loadpull/``) reaches 14.2 % at slow_hot with a lumped tuner at
 about 24 Ohm, where S22 is -5.6 dB, and the extracted core reaches 12.0 % at about 35 Ohm
 (``make loadpull-extracted``). Networks fitted to present 25 or 32 Ohm with S22 held raise the wired
-view but lower the extracted core's figure. The attempts are recorded in the design failures. The model's peak PAE is set by a supply current linear in
+view but lower the extracted core's figure: about 10 pH of collector-path inductance makes the wired
+collector look 228 fF against 172 fF on the extracted core at 60 GHz (``make views``, ``runs/views/``).
+The attempts are recorded in the design failures. The model's peak PAE is set by a supply current linear in
 the output amplitude (see the model section).
 
 Typical curves
@@ -209,13 +214,13 @@ selects the high-range set.
 
 .. code-block:: spice
 
-   .model pa60m pa60 g_high=7.747 vsat_high=2.372 p_high=1.132 iq_high=38.19e-3 kdc_high=15.84e-3
-   + g_low=5.746 vsat_low=3.179 p_low=0.804 iq_low=22.84e-3 kdc_low=21.60e-3
+   .model pa60m pa60 g_high=6.473 vsat_high=2.056 p_high=1.303 iq_high=37.95e-3 kdc_high=15.60e-3
+   + g_low=4.564 vsat_low=1.937 p_low=2.550 iq_low=22.74e-3 kdc_low=22.73e-3
    ndut rfin rfout vcc gnd range pa60m
 
 Load the file in ngspice with ``pre_osdi build/pa60.osdi`` or ``osdi`` in ``.spiceinit``. The
 defaults of the file are the tt set. The ``model`` testbench fits G, Vsat and p at each corner to one
-stepped transistor sweep a range (-25 dBm, then -16 to +8 dBm in 1.5 dB steps) by the least largest
+stepped transistor sweep a range (-25 dBm, then -16 to +8 dBm in 1.5 dB steps of 1 ns) by the least largest
 gain error up to 1 dB compression, with the steps beyond it weighted by their rms error. Iq is the
 current of the smallest step, with the 100 uA reference current, and kdc the least-squares slope from
 1 dB compression on. It then runs the model through the same source and load and writes the set to
@@ -223,8 +228,8 @@ current of the smallest step, with the 100 uA reference current, and kdc the lea
 
 .. include:: model_table.rst
 
-The largest gain difference up to 1 dB compression is 0.43 dB, in the low range at fast_cold, and
-0.08 dB or less in the high range. The low range's gain falls slowly from small signal and recovers a
+The largest gain difference up to 1 dB compression is 0.35 dB, in the low range at tt, and 0.15 dB or
+less in the high range (at fast_hot). The low range's gain falls slowly from small signal and recovers a
 little before it compresses, because the voltage-fed CE bias lets the core current rise with drive, and
 a Rapp curve cannot follow that. The model has no AM-PM, no frequency response and no port mismatch:
 it stands for the transistors at 60 GHz into 50 Ohm.

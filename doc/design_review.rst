@@ -257,10 +257,11 @@ run that covers it. "State" says what the project shows today.
        S21 of at least 9 dB and at least 42 Ohm at the collector, and prints each element's share. Other
        orders of the network were searched with the same data and constraints, and lower presented
        loads were fitted after the wired load-pull.
-     - ``make fit`` (``runs/fit/values.txt``); ``make loadpull`` and ``make loadpull-extracted``; ``pae_op1db`` and
-       ``wired_pae``; ``tests/test_fit.py``
+     - ``make fit`` (``runs/fit/values.txt``); ``make loadpull`` and ``make loadpull-extracted``; ``make views``
+       (``runs/views/``); ``pae_op1db`` and ``wired_pae``; ``tests/test_fit.py``, ``tests/test_views.py``
      - open: 51.1 % reaches the load, no order holds S22 with more, a lower presented load raises the
-       wired view and lowers the extracted one, and PAE at OP1dB stays in the pending list (design
+       wired view and lowers the extracted one, because about 10 pH of collector-path inductance makes the
+       wired collector 228 fF against 172 fF extracted; PAE at OP1dB stays in the pending list (design
        failures, "PAE at OP1dB with the efficient output network" and "Presented load pulling the two
        views apart")
    * - Y2

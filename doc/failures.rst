@@ -259,7 +259,46 @@ loads, which the extracted view merges into one node. The same load-pull on the 
 (``make loadpull-extracted``, ``runs/loadpull_extracted/``, slow_hot) puts its best PAE at OP1dB, 12.0 % with
 11.73 dBm, at 35.2 Ohm in parallel with the feed coil, and every load within one point of it lies between 32
 and 41 Ohm, against 24 to 29 Ohm in the wired view. The two views want loads 1.5 times apart, and neither
-optimum holds S22 with the tuner as the match (-5.3 dB extracted, -5.6 dB wired). Why the views part was
-not run further. The lower of the
+optimum holds S22 with the tuner as the match (-5.3 dB extracted, -5.6 dB wired). The lower of the
 two views is highest at the landed 42 Ohm, so the landed network was kept. The fit with S22 held only to
 the specification's -8 dB reaches 56.3 % at 42 Ohm, under the about 63 % that 10 % at slow_hot would need at the same collector power.
+
+``make views`` (``runs/views/``) then ran down why the views part. It measures the core's five-port data at
+slow_hot in both views and in the wired view with each group of wiring rows scaled by a millionth, and
+reads the Y-parameters at 60 GHz with the other ports shorted. The extracted collector is 172 fF with
+796 Ohm of parallel loss, resonated by 40.9 pH; the wired collector is 228 fF with 332 Ohm, resonated by
+30.8 pH. Taking out only the inductance of the collector path (the 30 CB risers of 12 pH each, the 5 um
+TopMetal2 strap at 5.9 pH a pitch and its exit) brings the wired collector back to 170.5 fF and 41.3 pH:
+about 10 pH between the devices and the node that the match loads make the collector look a third more
+capacitive, so a network tuned in one view is off tune in the other, and the landed 40.4 pH feed coil
+resonates the extracted collector. That inductance and the risers' resistance (13 Ohm each, most of it in
+the via stack of the riser's 1 um neck) make the wired view's extra collector loss: 703 Ohm without the
+inductance, 593 Ohm without the resistance. The CE base path's wiring raises the collector current per
+base volt from 359 to 634 mS (475 mS without it) and nearly doubles the input conductance of the base rows,
+which is why the wired view has more gain and compresses at a lower drive. The CB base and ground paths move
+the collector little. Bringing the two views together needs less inductance in the drawn collector path;
+that redraw was not made here.
+
+
+Newton tolerance drifting the power sweep
+-----------------------------------------
+
+The power testbenches ran with ngspice's default reltol of 1e-3. A check of one ``power_high`` sweep deck
+at tt (extracted core, 1.5 ns steps, run by hand at each setting) found its figures moving away as the
+time step was refined: with a largest step of 0.4, 0.2 and 0.1 ps, PAE at OP1dB read 10.85, 11.82 and
+13.08 % and OP1dB 12.11, 12.65 and 13.33 dBm, and the supply current at -12 dBm available read 39.46,
+39.86 and 39.51 mA against 37.9 mA at idle. The small-signal gain converged (16.25, 16.22 and 16.22 dB);
+the rectified supply current and the gain at mid drive did not, which points at the accepted Newton
+error building up over the time points rather than at the integration. With reltol 1e-4 the same deck
+converges: PAE at OP1dB 10.90, 10.78 and 10.73 % at 0.6, 0.4 and 0.2 ps, OP1dB 12.12, 12.07 and
+12.06 dBm, for about 4 % more CPU time. Every simulation of the configuration now runs at reltol 1e-4
+(its ``[spice]`` options), as the load-pull and thermal decks already did; at 0.4 ps about 0.05 point of
+PAE remains. At slow_hot PAE at OP1dB fell from 8.05 to 7.95 %. Gear integration, which the load-pull
+and thermal decks use, read 10.93 % at 0.4 ps and 10.82 % at 0.2 ps with reltol 1e-4, 0.15 and 0.08 point
+above the testbenches' trapezoidal rule at the same steps.
+
+The drive steps were then shortened from 1.5 to 1 ns, with each run's sweep stopped past the compression
+point that it needs, to bring CI within 30 minutes. The bias feed and the junctions warm on through each
+step, so PAE at OP1dB reads a little lower with shorter steps: at tt 10.72 % with 1 ns, 10.78 % with
+1.5 ns and 10.90 % with 3 ns steps, and at slow_hot 7.93 % with 1 ns against 7.95 % with 1.5 ns. The
+figures of the entries above this one come from runs at the default reltol with 1.5 ns steps.

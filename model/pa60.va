@@ -10,19 +10,19 @@ module pa60(rfin, rfout, vcc, gnd, range);
     parameter real vlogic = 1.2 from (0:inf);
     parameter real rpull = 40e3 from (0:inf);
 
-    // defaults: the fit at tt, 3.0 V, 27 C on the extracted core (model testbench of signoff run);
+    // defaults: the fit at tt, 3.0 V, 27 C on the extracted core (model testbench of make release);
     // the model testbench writes the set of each corner to its run folder as fit.params
-    parameter real g_high = 7.747 from (0:inf);
-    parameter real vsat_high = 2.372 from (0:inf);
-    parameter real p_high = 1.132 from [0.3:20];
-    parameter real iq_high = 38.19e-3 from [0:inf);
-    parameter real kdc_high = 15.84e-3 from [0:inf);
+    parameter real g_high = 6.473 from (0:inf);
+    parameter real vsat_high = 2.056 from (0:inf);
+    parameter real p_high = 1.303 from [0.3:20];
+    parameter real iq_high = 37.95e-3 from [0:inf);
+    parameter real kdc_high = 15.60e-3 from [0:inf);
 
-    parameter real g_low = 5.746 from (0:inf);
-    parameter real vsat_low = 3.179 from (0:inf);
-    parameter real p_low = 0.804 from [0.3:20];
-    parameter real iq_low = 22.84e-3 from [0:inf);
-    parameter real kdc_low = 21.60e-3 from [0:inf);
+    parameter real g_low = 4.564 from (0:inf);
+    parameter real vsat_low = 1.937 from (0:inf);
+    parameter real p_low = 2.550 from [0.3:20];
+    parameter real iq_low = 22.74e-3 from [0:inf);
+    parameter real kdc_low = 22.73e-3 from [0:inf);
 
     // a floor on the mean square, (1 uV)^2, keeps the Rapp term's derivative finite at zero drive
     parameter real ms_floor = 1e-12 from (0:inf);

@@ -38,27 +38,28 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 | S21, 57 to 66 GHz, least | sparam, 12.5 dB, slow_hot | wired_sparam, 10.3 dB, slow_hot | at least 8 dB |
 | S11, 57 to 66 GHz, largest | sparam, -9.24 dB, fast_cold | wired_sparam, -9.02 dB, slow_hot | at most -8 dB |
 | S22, 57 to 66 GHz, largest | sparam, -9.07 dB, fast_cold | wired_sparam, -9.07 dB, slow_cold | at most -8 dB |
-| OP1dB at 60 GHz, high range | power_high, 10.1 dBm, slow_hot | wired_power, 9.80 dBm, slow_hot | at least 8 dBm |
-| PAE at OP1dB, high range | power_high, **8.05 %, missed**, slow_hot | wired_power, **8.19 %, missed**, slow_hot | at least 10 % |
+| OP1dB at 60 GHz, high range | power_high, 10.0 dBm, slow_hot | wired_power, 9.77 dBm, slow_hot | at least 8 dBm |
+| PAE at OP1dB, high range | power_high, **7.93 %, missed**, slow_hot | wired_power, **8.15 %, missed**, slow_hot | at least 10 % |
 | mu, 1 to 120 GHz | sparam, 1.0269 both ranges, slow_hot 2.85 V | wired_sparam at twice the table, 1.0251, slow_hot | above 1 |
 | bias loop phase margin, both ranges | bias_loop, 52.1 deg, fast_hot | not run | at least 45 deg |
 | transducer gain at 60 GHz, low range | power_low, 10.6 dB, slow_hot | not run | at least 5 dB |
-| OP1dB at 60 GHz, low range | power_low, 6.40 dBm, slow_cold | not run | at least 3 dBm |
-| VB2 shift, idle to 2 dB compression | power_high, 15.7 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
+| OP1dB at 60 GHz, low range | power_low, 6.12 dBm, slow_cold | not run | at least 3 dBm |
+| VB2 shift, idle to 2 dB compression | power_high, 14.0 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
 | idle DC power, high range | dc, 122.6 mW, tt sample 4 | not run | at most 180 mW |
 | low-range over high-range DC power | dc, 0.635, tt sample 7 | not run | at most 0.65 |
 | core current, high and low range | dc, 27.6 to 33.7 mA and 15.2 to 17.5 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
-| model against transistors, gain up to 1 dB compression | model, 0.34 dB, tt | | at most 0.5 dB |
+| model against transistors, gain up to 1 dB compression | model, 0.35 dB, tt | | at most 0.5 dB |
 | model small-signal gain, high range | model, 13.3 dB, slow_hot | | at least 8 dB |
-| model OP1dB, high range | model, 9.98 dBm, slow_cold | | at least 8 dBm |
-| Psat and peak PAE, model (stretch) | model, 16.3 dBm and **16.6 %**, tt | | 14 dBm, 20 % |
+| model OP1dB, high range | model, 9.99 dBm, slow_cold | | at least 8 dBm |
+| Psat and peak PAE, model (stretch) | model, 16.3 dBm and **16.8 %**, tt | | 14 dBm, 20 % |
 
-Figures come from the clean-clone `.ci/run` of the revision before this text (`signoff run
-signoff/pa60.toml`, extracted core, or the wired view of `bench/wired.py`), whose specification rows took
-1422 s on 8 cores; `make release` on the same design (`runs/release/`) gives the same figures. PAE at OP1dB
-misses in both views and stands in `signoff/pending`. The peak-PAE stretch row misses too and gates
-nothing. All four faults are caught in that run (790 s), pa_core reads SIGNOFF PASS, and the whole run took
-2263 s, over the 30-minute aim, which is open in the pending list.
+Figures come from `make release` on this design (`runs/release/`, `signoff run signoff/pa60.toml
+--release`, extracted core, or the wired view of `bench/wired.py`), whose specification rows took 1123 s
+and faults 383 s on 8 cores; `.ci/run` makes the same run without the release bars. PAE at OP1dB misses in
+both views and stands in `signoff/pending`. The peak-PAE stretch row misses too and gates nothing. All four
+faults are caught, and pa_core reads SIGNOFF PASS. The power figures come from 1 ns drive steps at an
+ngspice reltol of 1e-4; the tighter tolerance took PAE at OP1dB at slow_hot from 8.05 % to 7.95 % and the
+shorter steps to 7.93 % (design failures, "Newton tolerance drifting the power sweep").
 
 ## Layout
 
@@ -113,6 +114,13 @@ collector. `runs/fit/values.txt` keeps the values and each element's share: 51.1
 the feed coil takes 27.3 %, the series coil 12.8 %, the pad coil 5.4 %, the loading and the pad resistor
 3.2 %. No other order of the network holds S22 in both views with more (see the design failures).
 
+`make views` (`runs/views/`) reads the core's Y-parameters at 60 GHz at slow_hot in both views, and in the
+wired view with each group of wiring rows taken out in turn. The extracted collector is 172 fF and the wired
+one 228 fF; taking out only the inductance of the collector path (the CB risers, the strap and its exit,
+about 10 pH in all) brings the wired collector back to 170.5 fF. The two views therefore want different
+coils and loads at the collector, and a match that holds S22 in both is a compromise (design failures,
+"Presented load pulling the two views apart").
+
 ## Operating point and compression
 
 Each cell carries about 1 mA (29 to 32 mA in the core at idle over the corners). VB2 sits at 1.57 V at
@@ -139,7 +147,7 @@ one point between 32 and 41 Ohm. Networks fitted to present 25 and 32 Ohm with
 S11 and S22 at -9 dB raise PAE at OP1dB at slow_hot in the wired view to 9.78 and 9.51 % but lower it in
 the extracted view to 5.90 and 7.12 %, so the 42 Ohm network stays (design failures, "Presented load
 pulling the two views apart"). These are `power_high` and `wired_power` runs at slow_hot on trial copies
-of the matches, not the landed design.
+of the matches, not the landed design, made with the testbenches' earlier reltol of 1e-3 and 1.5 ns steps.
 
 ## Use
 
@@ -155,6 +163,7 @@ of the matches, not the landed design.
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |
 | `make margins` | records mu to 300 GHz in the wired view with the wiring table scaled 0 to 4 in `runs/margins/` |
 | `make fit` | measures the core's five-port data at every corner in both views and fits the match values for efficiency (`runs/fit/values.txt`) |
+| `make views` | records the core's collector and base admittance at 60 GHz at slow_hot in both views and with each group of wiring rows taken out, in `runs/views/` |
 | `make compression` | records the gain of each stage, the DC levels and the headroom against drive at slow_hot in `runs/compression/` |
 | `make mismatch` | records OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot in `runs/mismatch/` |
 | `make crossings` | records the shortest testbenches at the crossings of the specification's ranges in `runs/crossings/` |
@@ -192,10 +201,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Each coil is an inductor in series with the resistor that gives Q = 10 at 60 GHz, and stays outside the
 drawn core. The testbenches feed VCC through 0.5 nH and 0.1 Ohm, RFIN from an EMF behind 50 Ohm, and load
-RFOUT with 50 Ohm. The power testbenches step the available power from -25 dBm past 2 dB compression in
-one transient, and `power_high` adds a 15 ns dwell at 2 dB compression for the VB2 shift. The `model`
-testbench sweeps each range on the transistors from -25 dBm and then -16 to +8 dBm in 1.5 dB steps, fits
-G, Vsat, p, Iq and kdc, writes them to `fit.params` in its run folder, and runs the model through the
-same source and load on into deep saturation. Design failures
+RFOUT with 50 Ohm. The power testbenches step the available power from -25 dBm and then from -12 dBm in
+1 dB steps of 1 ns in one transient, measured over each step's last 0.6 ns, and stop a step or two past
+the compression point that the run needs (the full sweep to +5 dBm follows where that falls short).
+`power_high` adds a 15 ns dwell at 2 dB compression for the VB2 shift where its row is judged. The
+`model` testbench sweeps each range on the transistors from -25 dBm and then -16 to +8 dBm in 1.5 dB
+steps, the two ranges side by side, fits G, Vsat, p, Iq and kdc, writes them to `fit.params` in its run
+folder, and runs the model through the same source and load on into deep saturation. Every simulation
+runs at an ngspice reltol of 1e-4, because the default 1e-3 let the sweeps' rectified supply current
+drift with the number of time points (design failures, "Newton tolerance drifting the power sweep"). Design failures
 met on the way are in `doc/failures.rst`, and the design review's cases with their tests in
 `doc/design_review.rst`.

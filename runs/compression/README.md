@@ -8,20 +8,20 @@ smallest step (EMF to CE base, CE base to `mid`, `mid` to collector, collector t
 gain compression, the mean of each node, the collector amplitude and trough, the least collector-base
 voltage of the CB devices and the largest base-collector voltage of the CE devices.
 
-OP1dB is 10.13 dBm (PAE 8.05 %) on the design as it stands. At the step nearest to it (-2 dBm available,
-10.24 dBm out):
+OP1dB is 10.04 dBm (PAE 7.93 %) on the design as it stands, with 1 ns drive steps at an ngspice reltol of
+1e-4. At the step nearest to it (-2 dBm available, 10.23 dBm out):
 
 | figure | value |
 |---|---|
-| gain lost from EMF to CE base | 0.07 dB |
+| gain lost from EMF to CE base | 0.09 dB |
 | gain lost from CE base to CB emitter | 0.51 dB |
-| gain lost from CB emitter to collector | 0.44 dB |
+| gain lost from CB emitter to collector | 0.45 dB |
 | gain lost in the output match | 0.00 dB |
 | collector amplitude and trough | 1.32 V, 1.49 V |
 | VB2 | 1.572 V (1.570 V idle) |
 | least CB collector-base voltage | -0.05 V |
 | CE base and bias feed level | 0.845 V (0.848 V idle) |
-| supply current | 42.4 mA (35.8 mA idle) |
+| supply current | 42.3 mA (35.8 mA idle) |
 
 Two limits are reached together at OP1dB, so the testbench names the CE stage by a small margin over the
 CB stage. The collector trough reaches VB2 there, so the CB device is at its knee and the collector
