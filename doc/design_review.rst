@@ -276,8 +276,8 @@ run that covers it. "State" says what the project shows today.
        not come from the run that it named.
      - pending not true
      - ``make cpu`` rerun with every testbench, and the wall time taken from the clean-clone run.
-     - ``runs/cpu_seconds.csv``; ``signoff/pending``
-     - covered
+     - ``runs/cpu_seconds.csv``; the README's CI wall time, from the clean-clone run
+     - covered: the clean-clone run took 1670 s, within the 30-minute aim, so the pending row went
    * - Y4
      - S11 and S22 in the wired view and S22 at the crossing of wcs passives with ff transistors had less
        than 1 dB of margin.

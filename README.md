@@ -57,9 +57,11 @@ Figures come from `make release` on this design (`runs/release/`, `signoff run s
 --release`, extracted core, or the wired view of `bench/wired.py`), whose specification rows took 1123 s
 and faults 383 s on 8 cores; `.ci/run` makes the same run without the release bars. PAE at OP1dB misses in
 both views and stands in `signoff/pending`. The peak-PAE stretch row misses too and gates nothing. All four
-faults are caught, and pa_core reads SIGNOFF PASS. The power figures come from 1 ns drive steps at an
-ngspice reltol of 1e-4; the tighter tolerance took PAE at OP1dB at slow_hot from 8.05 % to 7.95 % and the
-shorter steps to 7.93 % (design failures, "Newton tolerance drifting the power sweep").
+faults are caught, and pa_core reads SIGNOFF PASS. The clean-clone `.ci/run` of the revision before this
+text took 1670 s on 8 cores (specification rows 1184 s, faults 425 s) and gave the same figures. The power
+figures come from 1 ns drive steps at an ngspice reltol of 1e-4; the tighter tolerance took PAE at OP1dB
+at slow_hot from 8.05 % to 7.95 % and the shorter steps to 7.93 % (design failures, "Newton tolerance
+drifting the power sweep").
 
 ## Layout
 
