@@ -221,9 +221,10 @@ run that covers it. "State" says what the project shows today.
        scaled with the CB cells.
      - ``cb_base_shift`` at every corner; ``make thermal`` prints the CB cells' reverse base current at
        2 dB compression at fast_hot and 3.15 V
-     - covered: at 2 dB compression at fast_hot and 3.15 V the CB bases draw 22 uA of forward current on
-       average and no reverse current, against the 5.3 mA pull-down, and the overhead is 12.6 % of the supply
-       at OP1dB. A smaller pull-down needs a redraw of the core, and it would not bring PAE at OP1dB to 10 %
+     - open: at 2 dB compression at fast_hot and 3.15 V the CB bases draw 22 uA of forward current on
+       average and no reverse current, against the 5.3 mA pull-down, so the VB2 shift holds; the overhead
+       is 12.6 % of the supply at OP1dB against 12 % (``overhead_budget`` in the pending list). A smaller
+       pull-down needs a redraw of the core, and it would not bring PAE at OP1dB to 10 %
    * - X4
      - The first thermal run put 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
        reaches only three quarters of one cell's 11 ns rise.

@@ -134,7 +134,8 @@ level moves by only 3 mV (the ballast of the CE bias is 40 Ohm for that). `make 
 cell's thermal node at 2 dB compression at fast_hot and 3.15 V with the heating of its neighbours: the
 hottest CB junction is 111.6 C there (1.92 mW a cell) and 117.2 C at idle, within the model's 125 C. The
 CB bases draw no reverse current on average at that point, against a 5.3 mA pull-down, and the overhead
-(follower, divider and CE bias) is 12.6 % of the supply at OP1dB. `make ruggedness` drives the amplifier
+(follower, divider and CE bias) is 12.6 % of the supply at OP1dB, over the plan's 12 % (open in the
+pending list). `make ruggedness` drives the amplifier
 at fast_hot and 3.15 V into loads of VSWR up to 4 at four phases. At the drive of 2 dB compression every
 load up to VSWR 4 keeps the junction within 125 C, at 3 dB more drive loads up to VSWR 3 do, and at 6 dB
 more drive even 50 Ohm takes the hottest junction to 128 C. The CB collector-base peak reaches at most 4.86 V,
