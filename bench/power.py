@@ -66,6 +66,17 @@ def lengths(start, reach_dbm):
     return (short, STEPS) if 1 <= short < STEPS else (STEPS,)
 
 
+# the first sweep, in the order of lengths() from each start, that passes the compression of drop_db;
+# the last one tried where none does
+def reaching(run, reach_dbm, drop_db):
+    for start in STARTS:
+        for count in lengths(start, reach_dbm):
+            steps = run(start, count)
+            if power.compression(steps, drop_db) is not None:
+                return steps
+    return steps
+
+
 def deck(folder, name, settings, stop, view=None):
     # The deck's own vdd line is dropped because the header sets vdd at each corner.
     body = (ROOT / "bench" / "power.sp").read_text().split("\n")[1:]
@@ -239,17 +250,10 @@ def main(mode, wired=False):
     # 2 dB point; every other run needs its 1 dB point alone.
     dwells = mode == "high" and not wired and shift_condition()
     reach = None if mode == "low" or dwells else REACH_DBM["wired" if wired else "extracted"]
-    for start in STARTS:
-        for count in lengths(start, reach):
-            steps = sweep(folder, level, start, vdd, view, count)
-            gain = power.gain_ss_db(steps)
-            op1 = power.compression(steps, 1.0)
-            two = power.compression(steps, 2.0)
-            if (two if dwells else op1) is not None:
-                break
-        else:
-            continue
-        break
+    steps = reaching(lambda start, count: sweep(folder, level, start, vdd, view, count), reach, 2.0 if dwells else 1.0)
+    gain = power.gain_ss_db(steps)
+    op1 = power.compression(steps, 1.0)
+    two = power.compression(steps, 2.0)
 
     for step in steps:
         print(f"# {step.pavs_dbm:8.2f} dBm in {step.pout_dbm:8.2f} dBm out {step.gain_db:7.2f} dB "

@@ -205,9 +205,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 Each coil is an inductor in series with the resistor that gives Q = 10 at 60 GHz, and stays outside the
 drawn core. The testbenches feed VCC through 0.5 nH and 0.1 Ohm, RFIN from an EMF behind 50 Ohm, and load
 RFOUT with 50 Ohm. The power testbenches step the available power from -25 dBm and then from -12 dBm in
-1 dB steps of 1 ns in one transient, measured over each step's last 0.6 ns, and stop a step or two past
-the compression point that the run needs (the full sweep to +5 dBm follows where that falls short).
-`power_high` adds a 15 ns dwell at 2 dB compression for the VB2 shift where its row is judged. The
+1 dB steps of 1 ns in one transient to +5 dBm, measured over each step's last 0.6 ns. A run that needs
+only its 1 dB point stops a step or two past it at every corner (the full sweep follows where that falls
+short). `power_high` adds a 15 ns dwell at 2 dB compression for the VB2 shift at that row's 85 C and
+3.15 V. The
 `model` testbench sweeps each range on the transistors from -25 dBm and then -16 to +8 dBm in 1.5 dB
 steps, the two ranges side by side, fits G, Vsat, p, Iq and kdc, writes them to `fit.params` in its run
 folder, and runs the model through the same source and load on into deep saturation. Every simulation
