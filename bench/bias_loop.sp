@@ -3,6 +3,7 @@
 .include ../circuit/ce_bias.sp
 .include ../circuit/pa_core.sp
 .include ../circuit/match_out.sp
+.include ../circuit/feedback.sp
 .include ../circuit/pa60.sp
 .param vdd=3.0 vlogic=1.2
 
@@ -11,8 +12,9 @@
 .subckt pa60_loop rfin rfout vcc gnd iref range drive gate
 xin rfin base_lower base_upper feed gnd match_in
 xbias feed vcc gnd iref range drive gate ce_bias
-xcore base_lower base_upper coll vcc core_gnd pa_core
-xout coll rfout vcc gnd match_out
+xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd pa_core
+xout coll1 coll2 coll3 rfout vcc gnd match_out
+xfb rfout base_lower base_upper gnd feedback
 lret core_gnd ret {0.6p*wire_scale}
 rret ret gnd 2m
 .ends pa60_loop

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure.sparam import read_s2p  # noqa: E402
 
 F0 = 60e9
-PORTS = ("base_lower", "base_upper", "coll", "vcc", "feed")
+PORTS = ("base_lower", "base_upper", "coll1", "coll2", "coll3", "vcc", "feed")
+COLLECTORS = ("coll1", "coll2", "coll3")
 
 # feed chokes and dc blocks of this deck only, far from the band at either end
 CHOKE = "1u"
@@ -38,8 +39,8 @@ def element(text, name):
 
 
 # The supply and feed decoupling and the dc paths are copied from the netlist under test, so both the
-# operating point and the two decoupled nodes follow every refit. The coils and the collector loading
-# are left to the fit, and only their dc paths stay here behind chokes.
+# operating point and the two decoupled nodes follow every refit. The coils are left to the fit, and
+# only their dc paths stay here behind chokes.
 def surroundings(netlist):
     match_in = subckt(netlist, "match_in")
     match_out = subckt(netlist, "match_out")
@@ -58,16 +59,14 @@ xbias feed vcc 0 iref range loop loop ce_bias
 xcfeda feed 0 {parameters(match_in, "xcfeda", 2)}
 xcfedb feed 0 {parameters(match_in, "xcfedb", 2)}
 
-* dc paths of the base coil, the collector coil and the collector loading
+* dc paths of the base coils and the collector coils
 lbiasa feed biasa_q {CHOKE}
 rbiasa biasa_q base_lower {element(match_in, "rbasea")[3]}
 lbiasb feed biasb_q {CHOKE}
 rbiasb biasb_q base_upper {element(match_in, "rbaseb")[3]}
-lfeed vcc feed_q {CHOKE}
-rfeed feed_q coll {element(match_out, "rfeed")[3]}
-lload coll load_q {CHOKE}
-xrload load_q vcc 0 {parameters(match_out, "xrload", 3)}
-"""
+""" + "".join(f"""lfeed{k} vcc feed{k}_q {CHOKE}
+rfeed{k} feed{k}_q coll{k} {element(match_out, f"rfeed{k}")[3]}
+""" for k in range(1, len(COLLECTORS) + 1))
 
 
 def ground_return():
@@ -122,7 +121,7 @@ def deck(netlist, core, start, stop, points):
     vectors = " ".join(f"S_{i}_{j}" for i in range(1, count) for j in range(1, count))
     ports = "\n".join(f"vp{k} p{k} 0 dc 0 ac 1 portnum {k} z0 50\ncblk{k} p{k} {node} {BLOCK}"
                       for k, node in enumerate(PORTS, 1))
-    return f"""* pa60 core at its two base rows, collector, supply and bias feed, high range
+    return f"""* pa60 core at its two base rows, three collector sections, supply and bias feed, high range
 .include "{os.environ["SIGNOFF_HEADER"]}"
 .include "{os.environ["SIGNOFF_NETLIST"]}"
 {text}
@@ -136,7 +135,7 @@ iref sup iref 100u
 vrange range 0 {{vlogic}}
 {surroundings(netlist)}
 * core and its ground return
-xcore base_lower base_upper coll vcc core_gnd {name}
+xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd {name}
 {ground_return()}
 
 * 50 ohm ports through dc blocks
@@ -166,12 +165,13 @@ def read_wrdata(path, points):
     return frequency, s
 
 
-# both base rows joined, and the collector, with the supply and feed nodes left open, which is the
-# amplifier less its coils
+# both base rows joined, and the three collector sections joined, with the supply and feed nodes left
+# open, which is the amplifier less its coils
 def two_port(s):
     y = skrf.network.s2y(s, 50)
-    joined = np.concatenate([y[:, :1] + y[:, 1:2], y[:, 2:]], axis=1)
-    joined = np.concatenate([joined[:, :, :1] + joined[:, :, 1:2], joined[:, :, 2:]], axis=2)
+    joined = np.concatenate([y[:, :1] + y[:, 1:2], y[:, 2:3] + y[:, 3:4] + y[:, 4:5], y[:, 5:]], axis=1)
+    joined = np.concatenate([joined[:, :, :1] + joined[:, :, 1:2],
+                             joined[:, :, 2:3] + joined[:, :, 3:4] + joined[:, :, 4:5], joined[:, :, 5:]], axis=2)
     inner = joined[:, 2:, 2:]
     reduced = joined[:, :2, :2] - joined[:, :2, 2:] @ np.linalg.solve(inner, joined[:, 2:, :2])
     return skrf.network.y2s(reduced, 50)

@@ -3,6 +3,7 @@
 .include ../circuit/ce_bias.sp
 .include ../circuit/pa_core.sp
 .include ../circuit/match_out.sp
+.include ../circuit/feedback.sp
 .include ../circuit/pa60.sp
 .param vdd=3.0 vlogic=1.2
 
@@ -24,14 +25,14 @@ bambient ambient 0 v=temper
 .control
 set num_threads=1
 * every node, so the post finds each device's thermal node whatever the extraction names it
-save all @r.xdut.xout.rfeed[i]
+save all @r.xdut.xout.rfeed1[i] @r.xdut.xout.rfeed2[i] @r.xdut.xout.rfeed3[i]
 set filetype=ascii
 
 * high range
 tran 0.1n 30n
 write high.raw
 let psup = -i(vsup)*v(sup)
-let icoil = -@r.xdut.xout.rfeed[i]
+let icoil = -(@r.xdut.xout.rfeed1[i] + @r.xdut.xout.rfeed2[i] + @r.xdut.xout.rfeed3[i])
 meas tran pdc_high avg psup from=20n to=30n
 meas tran icore_high avg icoil from=20n to=30n
 meas tran vb2_v avg v(xdut.xcore.vb2) from=20n to=30n
@@ -47,7 +48,7 @@ set pdc_high_w = "$&pdc_high"
 alter vrange dc = 0
 tran 0.1n 30n
 let psup = -i(vsup)*v(sup)
-let icoil = -@r.xdut.xout.rfeed[i]
+let icoil = -(@r.xdut.xout.rfeed1[i] + @r.xdut.xout.rfeed2[i] + @r.xdut.xout.rfeed3[i])
 meas tran pdc_low avg psup from=20n to=30n
 meas tran icore_low avg icoil from=20n to=30n
 let pdc_low_mw = pdc_low*1e3

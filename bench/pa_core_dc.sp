@@ -15,7 +15,7 @@ rbase ref base 100
 
 * collector load
 rload vcc coll 50
-xdut base base coll vcc 0 pa_core
+xdut base base coll coll coll vcc 0 pa_core
 
 .control
 set num_threads=1

@@ -127,9 +127,9 @@ def wired_view():
 # The stage record saves the nodes along the signal path as well: the CE base row, the bias feed, the
 # CE collector (mid), VB2 and the collector.
 def stages_deck(text):
-    probes = "v(xdut.base_lower) v(xdut.feed) v(xdut.xcore.mid) v(xdut.xcore.vb2) v(xdut.coll)"
-    for old, new in ((" v(xdut.xcore.vb2) v(xdut.coll)\n", f" {probes}\n"),
-                     ("let coll = v(xdut.coll)\n", "let coll = v(xdut.coll)\nlet base = v(xdut.base_lower)\n"
+    probes = "v(xdut.base_lower) v(xdut.feed) v(xdut.xcore.mid) v(xdut.xcore.vb2) v(xdut.coll2)"
+    for old, new in ((" v(xdut.xcore.vb2) v(xdut.coll2)\n", f" {probes}\n"),
+                     ("let coll = v(xdut.coll2)\n", "let coll = v(xdut.coll2)\nlet base = v(xdut.base_lower)\n"
                       "let feed = v(xdut.feed)\nlet mid = v(xdut.xcore.mid)\n"),
                      (" icc vb2 coll", " icc vb2 coll base feed mid")):
         if text.count(old) != 1:

@@ -22,13 +22,13 @@ xdut rfin rfout vcc 0 iref range pa60
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(rfout) i(vicc) v(xdut.xcore.vb2) v(xdut.coll)
+save v(emf) v(rfout) i(vicc) v(xdut.xcore.vb2) v(xdut.coll2)
 tran 0.4p 20n 0 0.4p
 let emf = v(emf)
 let out = v(rfout)
 let icc = i(vicc)
 let vb2 = v(xdut.xcore.vb2)
-let coll = v(xdut.coll)
+let coll = v(xdut.coll2)
 wrdata power.txt emf out icc vb2 coll
 .endc
 .end

@@ -3,6 +3,7 @@
 .include ../circuit/ce_bias.sp
 .include ../circuit/pa_core.sp
 .include ../circuit/match_out.sp
+.include ../circuit/feedback.sp
 .include ../circuit/pa60.sp
 .param vdd=3.0 vlogic=1.2
 

@@ -18,7 +18,7 @@ def main():
     if count != 2:
         sys.exit(f"sparam_wide: expected two sweeps in bench/sparam.sp, found {count}")
     # the listed cells come from signoff's netlist, the top from the project
-    text = re.sub(r"(?m)^\.include \.\./circuit/(pa_core|ce_bias|match_in|match_out)\.sp\n", "", text)
+    text = re.sub(r"(?m)^\.include \.\./circuit/(pa_core|ce_bias|match_in|match_out|feedback)\.sp\n", "", text)
     text, count = re.subn(r"(?m)^\.include \.\./circuit/pa60\.sp$", f'.include "{ROOT}/circuit/pa60.sp"', text)
     if count != 1:
         sys.exit("sparam_wide: bench/sparam.sp no longer includes circuit/pa60.sp")

@@ -6,8 +6,9 @@
 .subckt pa60 rfin rfout vcc gnd iref range
 xin rfin base_lower base_upper feed gnd match_in
 xbias feed vcc gnd iref range loop loop ce_bias
-xcore base_lower base_upper coll vcc core_gnd pa_core
-xout coll rfout vcc gnd match_out
+xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd pa_core
+xout coll1 coll2 coll3 rfout vcc gnd match_out
+xfb rfout base_lower base_upper gnd feedback
 
 * core ground return
 * the drawn core returns through its two TopMetal1 edge straps, 196 um wide and 20 um to the macro ground,

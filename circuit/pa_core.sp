@@ -1,100 +1,102 @@
 * pa60 core: npn13G2 cascode, per-cell VB2 decoupling and the common-base base driver
 
-.subckt pa_core base_lower base_upper coll vcc gnd
+.subckt pa_core base_lower base_upper coll1 coll2 coll3 vcc gnd
 
 * cascode cells, one instance a cell for its own mismatch draw and thermal node
-* cells 1 to 15 form the lower row and 16 to 30 the upper, each row with its own base port
+* cells 1 to 15 form the lower row and 16 to 30 the upper, each row with its own base port.
+* The collectors of five columns share one strap section and its port (cells 1-5 and 16-20 on coll1,
+* 6-10 and 21-25 on coll2, 11-15 and 26-30 on coll3), so the output network joins each section at its middle
 * each cell carries about 1 mA, near the peak-fT density. The CB device swings past BVceo on a stiff base,
 * and its 100 fF decoupling unit (8.1 um square) sits over it with its own tie to the CE emitter below
 xce1 mid base_lower gnd gnd npn13G2 Nx=1
-xcb1 coll vb2 mid gnd npn13G2 Nx=1
+xcb1 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd1 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce2 mid base_lower gnd gnd npn13G2 Nx=1
-xcb2 coll vb2 mid gnd npn13G2 Nx=1
+xcb2 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd2 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce3 mid base_lower gnd gnd npn13G2 Nx=1
-xcb3 coll vb2 mid gnd npn13G2 Nx=1
+xcb3 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd3 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce4 mid base_lower gnd gnd npn13G2 Nx=1
-xcb4 coll vb2 mid gnd npn13G2 Nx=1
+xcb4 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd4 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce5 mid base_lower gnd gnd npn13G2 Nx=1
-xcb5 coll vb2 mid gnd npn13G2 Nx=1
+xcb5 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd5 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce6 mid base_lower gnd gnd npn13G2 Nx=1
-xcb6 coll vb2 mid gnd npn13G2 Nx=1
+xcb6 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd6 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce7 mid base_lower gnd gnd npn13G2 Nx=1
-xcb7 coll vb2 mid gnd npn13G2 Nx=1
+xcb7 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd7 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce8 mid base_lower gnd gnd npn13G2 Nx=1
-xcb8 coll vb2 mid gnd npn13G2 Nx=1
+xcb8 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd8 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce9 mid base_lower gnd gnd npn13G2 Nx=1
-xcb9 coll vb2 mid gnd npn13G2 Nx=1
+xcb9 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd9 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce10 mid base_lower gnd gnd npn13G2 Nx=1
-xcb10 coll vb2 mid gnd npn13G2 Nx=1
+xcb10 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd10 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce11 mid base_lower gnd gnd npn13G2 Nx=1
-xcb11 coll vb2 mid gnd npn13G2 Nx=1
+xcb11 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd11 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce12 mid base_lower gnd gnd npn13G2 Nx=1
-xcb12 coll vb2 mid gnd npn13G2 Nx=1
+xcb12 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd12 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce13 mid base_lower gnd gnd npn13G2 Nx=1
-xcb13 coll vb2 mid gnd npn13G2 Nx=1
+xcb13 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd13 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce14 mid base_lower gnd gnd npn13G2 Nx=1
-xcb14 coll vb2 mid gnd npn13G2 Nx=1
+xcb14 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd14 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce15 mid base_lower gnd gnd npn13G2 Nx=1
-xcb15 coll vb2 mid gnd npn13G2 Nx=1
+xcb15 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd15 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce16 mid base_upper gnd gnd npn13G2 Nx=1
-xcb16 coll vb2 mid gnd npn13G2 Nx=1
+xcb16 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd16 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce17 mid base_upper gnd gnd npn13G2 Nx=1
-xcb17 coll vb2 mid gnd npn13G2 Nx=1
+xcb17 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd17 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce18 mid base_upper gnd gnd npn13G2 Nx=1
-xcb18 coll vb2 mid gnd npn13G2 Nx=1
+xcb18 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd18 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce19 mid base_upper gnd gnd npn13G2 Nx=1
-xcb19 coll vb2 mid gnd npn13G2 Nx=1
+xcb19 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd19 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce20 mid base_upper gnd gnd npn13G2 Nx=1
-xcb20 coll vb2 mid gnd npn13G2 Nx=1
+xcb20 coll1 vb2 mid gnd npn13G2 Nx=1
 xcd20 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce21 mid base_upper gnd gnd npn13G2 Nx=1
-xcb21 coll vb2 mid gnd npn13G2 Nx=1
+xcb21 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd21 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce22 mid base_upper gnd gnd npn13G2 Nx=1
-xcb22 coll vb2 mid gnd npn13G2 Nx=1
+xcb22 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd22 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce23 mid base_upper gnd gnd npn13G2 Nx=1
-xcb23 coll vb2 mid gnd npn13G2 Nx=1
+xcb23 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd23 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce24 mid base_upper gnd gnd npn13G2 Nx=1
-xcb24 coll vb2 mid gnd npn13G2 Nx=1
+xcb24 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd24 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce25 mid base_upper gnd gnd npn13G2 Nx=1
-xcb25 coll vb2 mid gnd npn13G2 Nx=1
+xcb25 coll2 vb2 mid gnd npn13G2 Nx=1
 xcd25 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce26 mid base_upper gnd gnd npn13G2 Nx=1
-xcb26 coll vb2 mid gnd npn13G2 Nx=1
+xcb26 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd26 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce27 mid base_upper gnd gnd npn13G2 Nx=1
-xcb27 coll vb2 mid gnd npn13G2 Nx=1
+xcb27 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd27 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce28 mid base_upper gnd gnd npn13G2 Nx=1
-xcb28 coll vb2 mid gnd npn13G2 Nx=1
+xcb28 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd28 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce29 mid base_upper gnd gnd npn13G2 Nx=1
-xcb29 coll vb2 mid gnd npn13G2 Nx=1
+xcb29 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd29 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 xce30 mid base_upper gnd gnd npn13G2 Nx=1
-xcb30 coll vb2 mid gnd npn13G2 Nx=1
+xcb30 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd30 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 
 * follower, 0.27 mA a cell, vce under 1.5 V at 3.15 V

@@ -157,6 +157,9 @@ def plot_power(sweeps, path):
         grid[0, column].set_title(f"{rng} range", fontsize="medium")
         grid[-1, column].set_xlabel("available input power (dBm)")
 
+    # the model's PAE falls far below zero in deep overdrive, which would squeeze the transistors' curves
+    grid[2, 0].set_ylim(bottom=0)
+
     handles = corner_handles(sweeps)
     handles += [Line2D([], [], color="0.3", marker="o", markersize=3, label="transistors"),
                 Line2D([], [], color="0.3", linestyle="--", label="model")]

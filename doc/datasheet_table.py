@@ -20,6 +20,7 @@ NETLISTS = {
     "power_low": "extracted core",
     "dc": "extracted core",
     "bias_loop": "extracted core",
+    "powerup": "extracted core",
     "wiring": "schematic core with the wiring table",
     "wired_sparam": "wired core: schematic core with the wiring table and the extracted capacitors",
     "wired_power": "wired core: schematic core with the wiring table and the extracted capacitors",

@@ -302,3 +302,43 @@ point that it needs, to bring CI within 30 minutes. The bias feed and the juncti
 step, so PAE at OP1dB reads a little lower with shorter steps: at tt 10.72 % with 1 ns, 10.78 % with
 1.5 ns and 10.90 % with 3 ns steps, and at slow_hot 7.93 % with 1 ns against 7.95 % with 1.5 ns. The
 figures of the entries above this one come from runs at the default reltol with 1.5 ns steps.
+
+
+Collector split into sections for one collector node
+----------------------------------------------------
+
+The collector strap was fed from one point at its middle, so about 10 pH of strap, riser and exit lay
+between the devices and the node where the output network joined. The strap is now cut into three
+sections of five columns (ten CB cells each), each with its own port on the strap at its middle column,
+and the exit is gone. Each section's feed coil and dc block join at that port through lines of their own,
+which ``match_out.sp`` holds as estimated elements (the wiring table's per-length rule) that both views
+simulate alike. A lumped ladder of the strap gave the reason for three sections: centre-fed, a section
+of five columns reads 177 fF against 172 fF with no inductance, and a section of eight 184 fF. The risers
+were widened to the collector pin with cut arrays at every level, which took each from 13.0 to 4.8 Ohm.
+
+``make views`` (``runs/views/``) now reads the wired collector within 1.4 % of the extracted one at every
+corner (188.0 against 190.5 fF at slow_hot, 920 against 1010 Ohm of parallel loss), against 172 and
+228 fF before. The wider risers added about 30 fF of wiring capacitance, so the extracted collector rose
+from 172 to 188 fF at slow_hot. A copy with the old narrow risers and the sections (core data at every
+corner, the same fit) reached 71.2 % of the collector power at the load against 69.7 %, with 11.2 Ohm in
+each riser that only the wired view sees, so the wide risers were kept.
+
+The output network is the feed coils and dc blocks with the pad's rppd and 4 fF of capacitive feedback
+from the output to each CE base row (``feedback.sp``). Without the feedback no fit held S22 better than
+-4.5 to -7 dB; the fit takes both of its parts to their least size. The centre section's dc block is sized
+so that its reactance at 60 GHz equals an outer block's and its combiner line's, since a free value let
+the fit starve the centre section. ``make fit`` holds S11 and S22 at -8.5 dB in both views at the five
+corners and the four crossings. With the power testbenches at slow_hot on candidate copies of the
+matches (the extracted core and the wired view):
+
+* 31 Ohm presented, 69.7 % of the collector power to the load: PAE at OP1dB 9.98 % extracted, 10.31 % wired,
+  OP1dB 11.27 and 11.31 dBm.
+* 38 Ohm presented, 64.7 %: 10.19 % and 10.43 %, OP1dB 11.36 and 11.35 dBm. This network was kept.
+* 40 Ohm presented, 62.6 %: 10.17 % and 10.42 %.
+* 45 and 50 Ohm presented: the fit reaches 56.2 and 49.1 %, not run further.
+
+PAE at OP1dB now meets its row at slow_hot in both views with about 0.2 point of margin, against the plan's
+aim of 10.8 %, and ten mismatch samples at slow_hot read 9.93 to 10.40 % (``make mismatch``), two of them
+under 10 %. The sweep shows a soft gain: 12.2 dB small-signal, 11.2 dB at 0 dBm available, because the
+supply current rises from 35.8 mA at idle to 43 mA at OP1dB. The follower and the divider take about 4 mA
+of the supply at slow_hot, which a smaller pull-down would give back (see the pending list).

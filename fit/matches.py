@@ -30,11 +30,11 @@ RPPD_TC = (170e-6, 0.4e-6)
 RPPD_END = (90e-18, 25e-18, 0.86)
 TNOM = 27.0
 
-# order of the ports in core_high.s5p
-PORTS = ("base_lower", "base_upper", "coll", "vcc", "feed")
+# order of the ports in core_high.s7p
+PORTS = ("base_lower", "base_upper", "coll1", "coll2", "coll3", "vcc", "feed")
 
 # The model below is written for exactly these elements and nodes. The supply and feed decoupling are
-# part of the core's four-port data from bench/core_sparam.py, so only their place is checked here.
+# part of the core's seven-port data from bench/core_sparam.py, so only their place is checked here.
 TOPOLOGY = {
     "match_in": {
         "lpad": ("rfin", "pad_q"), "rpad": ("pad_q", "gnd"),
@@ -45,29 +45,47 @@ TOPOLOGY = {
         "cwbasea": ("base_lower", "gnd"), "cwbaseb": ("base_upper", "gnd"),
     },
     "match_out": {
-        "lfeed": ("coll", "feed_q"), "rfeed": ("feed_q", "vcc"), "xrload": ("coll", "vcc", "gnd"),
-        "xcblk": ("coll", "arm"), "lser": ("arm", "ser_q"), "rser": ("ser_q", "rfout"),
-        "xrpad": ("rfout", "gnd", "gnd"), "lout": ("rfout", "out_q"), "xcpad": ("rfout", "gnd"),
-        "rout": ("out_q", "gnd"), "xcrf": ("vcc", "gnd"), "xcdec": ("vcc", "dec"),
-        "xrdamp": ("dec", "gnd", "gnd"), "cwcoll": ("coll", "gnd"), "cwout": ("rfout", "gnd"),
+        **{f"lfline{k}": (f"coll{k}", f"fline{k}_r") for k in (1, 2, 3)},
+        **{f"rfline{k}": (f"fline{k}_r", f"fline{k}") for k in (1, 2, 3)},
+        **{f"lfeed{k}": (f"fline{k}", f"feed{k}_q") for k in (1, 2, 3)},
+        **{f"rfeed{k}": (f"feed{k}_q", "vcc") for k in (1, 2, 3)},
+        **{f"lbline{k}": (f"coll{k}", f"bline{k}_r") for k in (1, 2, 3)},
+        **{f"rbline{k}": (f"bline{k}_r", f"bline{k}") for k in (1, 2, 3)},
+        "xcblk1": ("bline1", "arm1"), "xcblk2": ("bline2", "rfout"), "xcblk3": ("bline3", "arm3"),
+        "lcomb1": ("arm1", "comb1_r"), "rcomb1": ("comb1_r", "rfout"),
+        "lcomb3": ("arm3", "comb3_r"), "rcomb3": ("comb3_r", "rfout"),
+        "xrpad": ("rfout", "gnd", "gnd"),
+        "xcrf": ("vcc", "gnd"), "xcdec": ("vcc", "dec"), "xrdamp": ("dec", "gnd", "gnd"),
+        **{f"cwf{k}a": (f"coll{k}", "gnd") for k in (1, 2, 3)},
+        **{f"cwf{k}b": (f"fline{k}", "gnd") for k in (1, 2, 3)},
+        **{f"cwb{k}a": (f"coll{k}", "gnd") for k in (1, 2, 3)},
+        **{f"cwb{k}b": (f"bline{k}", "gnd") for k in (1, 2, 3)},
+        "cwc1a": ("arm1", "gnd"), "cwc1b": ("rfout", "gnd"), "cwc3a": ("arm3", "gnd"), "cwc3b": ("rfout", "gnd"),
+        "cwout": ("rfout", "gnd"),
+    },
+    "feedback": {
+        "xcfba": ("rfout", "fba"), "xrfba": ("fba", "base_lower", "gnd"),
+        "xcfbb": ("rfout", "fbb"), "xrfbb": ("fbb", "base_upper", "gnd"),
     },
 }
 COILS = {"match_in": (("lpad", "rpad"), ("lbasea", "rbasea"), ("lbaseb", "rbaseb")),
-         "match_out": (("lfeed", "rfeed"), ("lser", "rser"), ("lout", "rout"))}
+         "match_out": tuple((f"lfeed{k}", f"rfeed{k}") for k in (1, 2, 3)),
+         "feedback": ()}
 
-# fitted elements and the bounds of the search
+# fitted elements and the bounds of the search; the three feed coils are one value, the two outer dc
+# blocks one value, and the two feedback branches one value each. The centre dc block is not free: its
+# reactance at 60 GHz is the outer ones' plus their combiner line's, so the three sections see one load.
 FREE = (
     ("lpad", "pH", 20.0, 400.0),
     ("cblk_in", "um", 5.0, 40.0),
     ("lbase", "pH", 5.0, 200.0),
-    ("lfeed", "pH", 10.0, 200.0),
-    ("rload", "um", 0.5, 60.0),
-    ("cblk_out", "um", 5.0, 40.0),
-    ("lout", "pH", 40.0, 1000.0),
-    ("cpad_out", "um", 3.0, 40.0),
-    ("lser", "pH", 5.0, 300.0),
+    ("lfeed", "pH", 30.0, 400.0),
+    ("cblk_outer", "um", 3.0, 30.0),
+    ("cblk_centre", "um", 3.0, 30.0),
+    ("rfb", "um", 2.0, 60.0),
+    ("cfb", "um", 1.5, 20.0),
 )
-LOAD = [name for name, *_ in FREE].index("rload")
+FEEDBACK_WIDTH = 2.0
 
 
 # network helpers, ABCD over any leading shape
@@ -166,7 +184,9 @@ def rppd_end(width, length):
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
+# a plain value, or an estimated wiring inductor written as {VALUE*wire_scale}, read at wire_scale = 1
 def number(text):
+    text = re.sub(r"^\{(.*)\*wire_scale\}$", r"\1", text.strip())
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
     if match is None:
         raise ValueError(f"not a SPICE number: {text}")
@@ -205,29 +225,31 @@ def elements(path, cell):
 
 
 class Matches:
-    def __init__(self, match_in, match_out):
+    def __init__(self, match_in, match_out, feedback):
         self.match_in = match_in
         self.match_out = match_out
+        self.feedback = feedback
 
     @classmethod
     def read(cls, folder=ROOT / "circuit"):
         return cls(elements(Path(folder) / "match_in.sp", "match_in"),
-                   elements(Path(folder) / "match_out.sp", "match_out"))
+                   elements(Path(folder) / "match_out.sp", "match_out"),
+                   elements(Path(folder) / "feedback.sp", "feedback"))
 
-    # the two input branches are fitted as one value each, so they must be equal
+    # elements fitted as one value must be equal in the netlists
     def values(self):
-        match_in = self.match_in
-        if match_in["lbasea"] != match_in["lbaseb"] or match_in["xcblka"] != match_in["xcblkb"]:
-            raise ValueError("match_in: the two branches differ")
-        return np.array([match_in["lpad"] / 1e-12, match_in["xcblka"]["w"],
-                         match_in["lbasea"] / 1e-12, self.match_out["lfeed"] / 1e-12,
-                         self.match_out["xrload"]["l"], self.match_out["xcblk"]["w"],
-                         self.match_out["lout"] / 1e-12, self.match_out["xcpad"]["w"],
-                         self.match_out["lser"] / 1e-12])
-
-    @property
-    def load_width(self):
-        return self.match_out["xrload"]["w"]
+        match_in, match_out, feedback = self.match_in, self.match_out, self.feedback
+        pairs = ((match_in["lbasea"], match_in["lbaseb"]), (match_in["xcblka"], match_in["xcblkb"]),
+                 (match_out["lfeed1"], match_out["lfeed2"]), (match_out["lfeed1"], match_out["lfeed3"]),
+                 (match_out["xcblk1"], match_out["xcblk3"]), (feedback["xcfba"], feedback["xcfbb"]),
+                 (feedback["xrfba"], feedback["xrfbb"]))
+        if any(first != second for first, second in pairs):
+            raise ValueError("elements fitted as one value differ in the netlists")
+        if feedback["xrfba"]["w"] != FEEDBACK_WIDTH:
+            raise ValueError(f"feedback: the rppd width is {feedback['xrfba']['w']:g} um, the fit takes {FEEDBACK_WIDTH:g} um")
+        return np.array([match_in["lpad"] / 1e-12, match_in["xcblka"]["w"], match_in["lbasea"] / 1e-12,
+                         match_out["lfeed1"] / 1e-12, match_out["xcblk1"]["w"], match_out["xcblk2"]["w"],
+                         feedback["xrfba"]["l"], feedback["xcfba"]["w"]])
 
 
 class Corner:
@@ -239,6 +261,9 @@ class Corner:
 
     def ohm(self, width, length):
         return rppd_ohm(self.sheet, width, length, self.temp)
+
+
+TYPICAL = Corner({"name": "typical", "temp": TNOM})
 
 
 def corners(paths=(ROOT / "signoff" / "pa60.limits.toml",)):
@@ -254,8 +279,58 @@ def read_core(path):
     if network.nports != len(PORTS):
         raise ValueError(f"{path}: expected {len(PORTS)} ports, got {network.nports}")
     if not (np.all(np.isfinite(network.s)) and np.allclose(network.z0, Z0)):
-        raise ValueError(f"{path}: NaN in the data or a reference other than {Z0:g} Ohm")
+        raise ValueError(f"{path}: NaN or a reference other than {Z0:g} Ohm in the data")
     return network
+
+
+# nodes of the whole network; the first two are the ports, then the core's seven in its data's order
+NODES = ("rfin", "rfout", "base_lower", "base_upper", "coll1", "coll2", "coll3", "vcc", "feed",
+         "fline1", "fline2", "fline3", "bline1", "bline2", "bline3", "arm1", "arm3")
+INDEX = {name: k for k, name in enumerate(NODES)}
+CORE = [INDEX[name] for name in PORTS]
+
+
+# Every element outside the core, as (name, first node, second node or None for ground, impedance).
+# Values follow the corner's passives; the coil resistors stay at Q = 10 of 60 GHz.
+def network_elements(matches, x, omega, corner):
+    lpad, cblk_in, lbase, lfeed, cblk_outer, cblk_centre, rfb, cfb = x
+    match_in, match_out, feedback = matches.match_in, matches.match_out, matches.feedback
+    cap = lambda side: cmim(omega, cmim_farad(corner.area, side))  # noqa: E731
+    wire = lambda farad: 1 / (1j * omega * farad)  # noqa: E731
+    line = lambda name: 1j * omega * match_out["l" + name] + match_out["r" + name]  # noqa: E731
+    pad = match_out["xrpad"]
+    found = [("lpad", "rfin", None, coil(omega, lpad * 1e-12)), ("cwpad", "rfin", None, wire(match_in["cwpad"]))]
+    for row, base in (("a", "base_lower"), ("b", "base_upper")):
+        found += [(f"xcblk{row}", "rfin", base, cap(cblk_in)),
+                  (f"lbase{row}", base, "feed", coil(omega, lbase * 1e-12)),
+                  (f"cwbase{row}", base, None, wire(match_in[f"cwbase{row}"])),
+                  (f"xrfb{row}", "rfout", base, cap(cfb) + corner.ohm(FEEDBACK_WIDTH, rfb))]
+    for k in (1, 2, 3):
+        block = ("rfout" if k == 2 else f"arm{k}")
+        found += [(f"fline{k}", f"coll{k}", f"fline{k}", line(f"fline{k}")),
+                  (f"lfeed{k}", f"fline{k}", "vcc", coil(omega, lfeed * 1e-12)),
+                  (f"bline{k}", f"coll{k}", f"bline{k}", line(f"bline{k}")),
+                  (f"xcblk{k}", f"bline{k}", block, cap(cblk_centre if k == 2 else cblk_outer)),
+                  (f"cwf{k}", f"coll{k}", None, wire(match_out[f"cwf{k}a"] + match_out[f"cwb{k}a"])),
+                  (f"cwfb{k}", f"fline{k}", None, wire(match_out[f"cwf{k}b"])),
+                  (f"cwbb{k}", f"bline{k}", None, wire(match_out[f"cwb{k}b"]))]
+    for k in (1, 3):
+        found += [(f"comb{k}", f"arm{k}", "rfout", line(f"comb{k}")),
+                  (f"cwc{k}", f"arm{k}", None, wire(match_out[f"cwc{k}a"])),
+                  (f"cwcb{k}", "rfout", None, wire(match_out[f"cwc{k}b"]))]
+    found += [("xrpad", "rfout", None, 1 / (1 / corner.ohm(pad["w"], pad["l"])
+                                             + 1j * omega * rppd_end(pad["w"], pad["l"]))),
+              ("cwout", "rfout", None, wire(match_out["cwout"]))]
+    return found
+
+
+def assemble(y, elements_found):
+    for _, first, second, impedance in elements_found:
+        if second is None:
+            y = to_ground(y, INDEX[first], 1 / impedance)
+        else:
+            y = branch(y, INDEX[first], INDEX[second], 1 / impedance)
+    return y
 
 
 class Model:
@@ -274,42 +349,15 @@ class Model:
         mask = band(first, *BAND)
         self.omega = 2 * math.pi * first.f[mask]
         self.core = np.stack([skrf.network.s2y(network.s[mask], Z0) for *_, network in sets])
-        self.area = np.array([[corner.area] for corner in self.corners])
-
-        match_in, match_out = matches.match_in, matches.match_out
-        jw = 1j * self.omega
-        pad = match_out["xrpad"]
-        pad_ohm = np.array([[corner.ohm(pad["w"], pad["l"])] for corner in self.corners])
-        self.base_wire = (jw * match_in["cwbasea"], jw * match_in["cwbaseb"])
-        self.pad_in_wire = jw * match_in["cwpad"]
-        self.coll_wire = jw * match_out["cwcoll"]
-        self.pad_out = 1 / pad_ohm + jw * (match_out["cwout"] + rppd_end(pad["w"], pad["l"]))
-
-    def load_ohm(self, length):
-        return np.array([[corner.ohm(self.matches.load_width, length)] for corner in self.corners])
 
     def amplifier(self, x):
-        lpad, cblk_in, lbase, lfeed, rload, cblk_out, lout, cpad, lser = x
-        omega = self.omega
-
-        # nodes: the pad, the collector, then the core's own ports; the pad is open at first
-        rfin, coll, lower, upper, vcc, feed = range(6)
-        y = np.zeros(self.core.shape[:-2] + (6, 6), dtype=complex)
-        inner = [lower, upper, coll, vcc, feed]
-        y[..., np.ix_(inner, inner)[0], np.ix_(inner, inner)[1]] = self.core
-
-        for base, wire in zip((lower, upper), self.base_wire):
-            y = to_ground(y, base, wire)
-            y = branch(y, base, feed, 1 / coil(omega, lbase * 1e-12))
-            y = branch(y, rfin, base, 1 / cmim(omega, cmim_farad(self.area, cblk_in)))
-        y = to_ground(y, rfin, 1 / coil(omega, lpad * 1e-12) + self.pad_in_wire)
-        y = to_ground(y, coll, self.coll_wire + 1j * omega * rppd_end(self.matches.load_width, rload))
-        y = branch(y, coll, vcc, 1 / coil(omega, lfeed * 1e-12) + 1 / self.load_ohm(rload))
-        stage = y_to_abcd(reduce(y))
-
-        block_out = series(cmim(omega, cmim_farad(self.area, cblk_out)) + coil(omega, lser * 1e-12))
-        pad_out = shunt(self.pad_out + 1 / coil(omega, lout * 1e-12) + 1 / cmim(omega, cmim_farad(self.area, cpad)))
-        return to_s(stage @ block_out @ pad_out)
+        size = len(NODES)
+        found = []
+        for k, corner in enumerate(self.corners):
+            y = np.zeros((len(self.omega), size, size), dtype=complex)
+            y[:, np.ix_(CORE, CORE)[0], np.ix_(CORE, CORE)[1]] = self.core[k]
+            found.append(assemble(y, network_elements(self.matches, x, self.omega, corner)))
+        return to_s(y_to_abcd(reduce(np.stack(found))))
 
     def figures(self, x):
         s = self.amplifier(x)
@@ -338,58 +386,51 @@ class Model:
             found[("network", "efficiency")] = np.array([self.target + 100 * (self.efficiency_floor - self.efficiency(x))])
         return found
 
-    # the output network at 60 GHz with typical passives: the pad's admittance, the series arm's
-    # impedance and the admittance that the feed coil, the loading and the arm present to the collector
+    # The output network at 60 GHz with typical passives, the three collectors driven together at 1 V
+    # and the bases and the supply held at ground: every node voltage, and the network's elements.
     def output_network(self, x):
-        _, _, _, lfeed, rload, cblk_out, lout, cpad, lser = x
         omega = 2 * math.pi * F0
-        jw = 1j * omega
-        match_out = self.matches.match_out
-        pad = match_out["xrpad"]
-        pad_y = (1 / rppd_ohm(SHEET["typ"], pad["w"], pad["l"]) + jw * (match_out["cwout"] + rppd_end(pad["w"], pad["l"]))
-                 + 1 / coil(omega, lout * 1e-12) + 1 / cmim(omega, cmim_farad(CAP_AREA["typ"], cpad)) + 1 / Z0)
-        arm_z = cmim(omega, cmim_farad(CAP_AREA["typ"], cblk_out)) + coil(omega, lser * 1e-12) + 1 / pad_y
-        width = self.matches.load_width
-        total = (1 / arm_z + 1 / coil(omega, lfeed * 1e-12) + 1 / rppd_ohm(SHEET["typ"], width, rload)
-                 + jw * (match_out["cwcoll"] + rppd_end(width, rload)))
-        return pad_y, arm_z, total
+        found = network_elements(self.matches, x, omega, TYPICAL)
+        found = [element for element in found if element[0] not in ("lpad", "cwpad") and not element[0].startswith(
+            ("xcblka", "xcblkb", "lbase", "cwbase"))]
+        y = assemble(np.zeros((len(NODES), len(NODES)), dtype=complex), found)
+        y = to_ground(y, INDEX["rfout"], 1 / Z0)
+        held = [INDEX[name] for name in ("coll1", "coll2", "coll3", "base_lower", "base_upper", "vcc")]
+        volts = np.zeros(len(NODES), dtype=complex)
+        volts[held[:3]] = 1.0
+        free = [k for k in range(len(NODES)) if k not in held and k != INDEX["rfin"] and k != INDEX["feed"]]
+        volts[free] = np.linalg.solve(y[np.ix_(free, free)], -y[np.ix_(free, held)] @ volts[held])
+        return volts, found
 
-    # each element's share of the collector's 60 GHz power with typical passives, from the collector
-    # voltage: the feed coil and the loading at the collector, the series arm's current, the pad's voltage
+    # each element's share of the collectors' 60 GHz power with typical passives
     def shares(self, x):
-        _, _, _, lfeed, rload, cblk_out, lout, cpad, lser = x
-        omega = 2 * math.pi * F0
-        pad_y, arm_z, total = self.output_network(x)
-        match_out = self.matches.match_out
-        pad = match_out["xrpad"]
-        arm = 1 / arm_z
-        pad_v = arm / pad_y
+        volts, found = self.output_network(x)
+        power = {}
+        for name, first, second, impedance in found:
+            drop = volts[INDEX[first]] - (0 if second is None else volts[INDEX[second]])
+            power[name] = float(abs(drop / impedance) ** 2 * impedance.real)
+        power["load"] = float(abs(volts[INDEX["rfout"]]) ** 2 / Z0)
+        total = sum(power.values())
+        groups = {}
+        for name, value in power.items():
+            key = re.sub(r"[0-9]+$|[ab]$", "", name) if name != "load" else name
+            groups[key] = groups.get(key, 0.0) + value / total
+        return groups
 
-        def through(impedance, volts):
-            current = volts / impedance
-            return abs(current) ** 2 * impedance.real
-
-        found = {
-            "lfeed": through(coil(omega, lfeed * 1e-12), 1.0),
-            "xrload": 1 / rppd_ohm(SHEET["typ"], self.matches.load_width, rload),
-            "xcblk": abs(arm) ** 2 * CAP_SERIES,
-            "lser": abs(arm) ** 2 * coil(omega, lser * 1e-12).real,
-            "xrpad": abs(pad_v) ** 2 / rppd_ohm(SHEET["typ"], pad["w"], pad["l"]),
-            "lout": through(coil(omega, lout * 1e-12), pad_v),
-            "xcpad": through(cmim(omega, cmim_farad(CAP_AREA["typ"], cpad)), pad_v),
-            "load": abs(pad_v) ** 2 / Z0,
-        }
-        return {name: value / total.real for name, value in found.items()}
-
-    # share of the collector's power that reaches the 50 Ohm load
+    # share of the collectors' power that reaches the 50 Ohm load
     def efficiency(self, x):
-        pad_y, arm_z, total = self.output_network(x)
-        pad_power = abs(1 / arm_z) ** 2 * (1 / pad_y).real
-        return float(pad_power * (1 / Z0) / pad_y.real / total.real)
+        return self.shares(x)["load"]
 
-    # parallel resistance presented to the collector, the load that the load-pull sweep sets
+    # parallel resistance presented to the three collectors together, the load that the load-pull sets
     def presented_ohm(self, x):
-        return float(1 / self.output_network(x)[2].real)
+        volts, found = self.output_network(x)
+        current = 0j
+        for _, first, second, impedance in found:
+            for sign, node in ((1, first), (-1, second)):
+                if node in ("coll1", "coll2", "coll3"):
+                    other = second if sign == 1 else first
+                    current += sign * (volts[INDEX[first]] - (0 if second is None else volts[INDEX[second]])) / impedance
+        return float(1 / current.real)
 
     def least_gain(self, x):
         return float(np.min(self.figures(x)[2]))
@@ -430,69 +471,52 @@ class Goal:
         return self.excess(x) <= 0
 
 
-# searches, each over every element but the collector loading
+# searches over every fitted element
 
-FITTED = [k for k in range(len(FREE)) if k != LOAD]
+OUTER = [name for name, *_ in FREE].index("cblk_outer")
+CENTRE = [name for name, *_ in FREE].index("cblk_centre")
+FITTED = [k for k in range(len(FREE)) if k != CENTRE]
 BOUNDS = [FREE[k][2:] for k in FITTED]
 
 
-def full(x, y):
-    x = np.array(x, dtype=float)
+# side of the centre dc block whose reactance at 60 GHz equals an outer block's and the combiner line's
+def centre_side(matches, outer):
+    omega = 2 * math.pi * F0
+    reactance = 1 / (omega * cmim_farad(CAP_AREA["typ"], outer)) + omega * matches.match_out["lcomb1"]
+    farad = 1 / (omega * reactance)
+    edge = 4 * CAP_EDGE
+    return (-edge + math.sqrt(edge ** 2 + 4 * CAP_AREA["typ"] * farad)) / (2 * CAP_AREA["typ"])
+
+
+def full(matches, y):
+    x = np.zeros(len(FREE))
     x[FITTED] = np.clip(y, *np.transpose(BOUNDS))
+    x[CENTRE] = centre_side(matches, x[OUTER])
     return x
 
 
+# the least worst reflection, with the held groups at the target
 def minimax(goal, x, iterations):
     guess = np.clip(np.asarray(x)[FITTED], *np.transpose(BOUNDS))
-    found = optimize.differential_evolution(lambda y: goal.penalised(full(x, y)), BOUNDS, seed=SEED,
+    found = optimize.differential_evolution(lambda y: goal.penalised(full(goal.model.matches, y)), BOUNDS, seed=SEED,
                                             maxiter=iterations, popsize=12, tol=1e-8, polish=False, x0=guess)
-    best = full(x, found.x)
+    best = full(goal.model.matches, found.x)
 
     # epigraph polish: the least t that bounds every open reflection, the held ones at the target
-    constraints = [{"type": "ineq", "fun": lambda z: z[-1] - goal.values(full(x, z[:-1]), goal.open)}]
+    constraints = [{"type": "ineq", "fun": lambda z: z[-1] - goal.values(full(goal.model.matches, z[:-1]), goal.open)}]
     if goal.relaxed:
-        constraints.append({"type": "ineq", "fun": lambda z: goal.target - goal.values(full(x, z[:-1]), goal.held)})
+        constraints.append({"type": "ineq", "fun": lambda z: goal.target - goal.values(full(goal.model.matches, z[:-1]), goal.held)})
     polished = optimize.minimize(lambda z: z[-1], np.append(found.x, goal.objective(best)), method="SLSQP",
                                  constraints=constraints, bounds=BOUNDS + [(-60, 0)],
                                  options={"maxiter": 200, "ftol": 1e-10})
-    candidate = full(x, polished.x[:-1])
+    candidate = full(goal.model.matches, polished.x[:-1])
     return candidate if goal.penalised(candidate) < goal.penalised(best) else best
 
 
-# the largest rppd length, so the least loading, whose best match holds the target
-def least_loading(goal, x, steps, iterations):
-    low, high = FREE[LOAD][2:]
-    x = np.array(x, dtype=float)
-    x[LOAD] = high
-    x = minimax(goal, x, iterations)
-    report(goal, x)
-    if goal.met(x):
-        return x
-
-    best = None
-    for _ in range(steps):
-        trial = np.array(x if best is None else best)
-        trial[LOAD] = math.sqrt(low * high)
-        trial = minimax(goal, trial, iterations)
-        report(goal, trial)
-        if goal.met(trial):
-            low, best = trial[LOAD], trial
-        else:
-            high = trial[LOAD]
-    if best is None:
-        raise RuntimeError(f"no collector loading down to l = {low:g} um holds {goal.target:g} dB")
-    return best
-
-
-# the most efficient network: the load's share of the collector power at 60 GHz is maximised with every
-# reflection at the target, the collector load at its floor and the least S21 at its floor; the loading
-# is free here, since its loss counts against the share
-ALL = list(range(len(FREE)))
-ALL_BOUNDS = [FREE[k][2:] for k in ALL]
-
-
-# the search holds the reflections a little under the target, so that rounding to the netlist's
-# steps does not take them past it
+# The most efficient network: the load's share of the collector power at 60 GHz is maximised with every
+# reflection at the target, the collector load at its floor and the least S21 at its floor. The search
+# holds the reflections a little under the target, so that rounding to the netlist's steps does not take
+# them past it.
 ROUNDING_DB = 0.03
 
 
@@ -501,80 +525,68 @@ def most_efficient(goal, x, gain_floor, iterations):
     target = goal.target - ROUNDING_DB
 
     def shortfall(y):
-        trial = np.clip(y, *np.transpose(ALL_BOUNDS))
+        trial = full(model.matches, y)
         reflection = max(float(np.max(goal.values(trial, model.group_names_reflection))) - target, 0)
         load = max(model.load_floor - model.presented_ohm(trial), 0) if model.load_floor else 0
         gain = max(gain_floor - model.least_gain(trial), 0)
         return reflection + 0.2 * load + gain
 
-    found = optimize.differential_evolution(lambda y: -model.efficiency(y) + 2 * shortfall(y), ALL_BOUNDS,
+    matches = model.matches
+    efficiency = lambda y: model.efficiency(full(matches, y))  # noqa: E731
+    found = optimize.differential_evolution(lambda y: -efficiency(y) + 2 * shortfall(y), BOUNDS,
                                             seed=SEED, maxiter=iterations, popsize=12, tol=1e-8, polish=False,
-                                            x0=np.clip(np.asarray(x, dtype=float), *np.transpose(ALL_BOUNDS)))
-    constraints = [{"type": "ineq", "fun": lambda y: target - goal.values(y, model.group_names_reflection)},
-                   {"type": "ineq", "fun": lambda y: model.figures(y)[2].ravel() - gain_floor}]
+                                            x0=np.clip(np.asarray(x, dtype=float)[FITTED], *np.transpose(BOUNDS)))
+    constraints = [{"type": "ineq", "fun": lambda y: target - goal.values(full(matches, y), model.group_names_reflection)},
+                   {"type": "ineq", "fun": lambda y: model.figures(full(matches, y))[2].ravel() - gain_floor}]
     if model.load_floor:
-        constraints.append({"type": "ineq", "fun": lambda y: model.presented_ohm(y) - model.load_floor})
-    polished = optimize.minimize(lambda y: -model.efficiency(y), found.x, method="SLSQP", constraints=constraints,
-                                 bounds=ALL_BOUNDS, options={"maxiter": 300, "ftol": 1e-10})
+        constraints.append({"type": "ineq", "fun": lambda y: model.presented_ohm(full(matches, y)) - model.load_floor})
+    polished = optimize.minimize(lambda y: -efficiency(y), found.x, method="SLSQP", constraints=constraints,
+                                 bounds=BOUNDS, options={"maxiter": 300, "ftol": 1e-10})
     best, candidate = found.x, polished.x
-    if shortfall(candidate) <= 1e-6 and (shortfall(best) > 1e-6 or model.efficiency(candidate) > model.efficiency(best)):
+    if shortfall(candidate) <= 1e-6 and (shortfall(best) > 1e-6 or efficiency(candidate) > efficiency(best)):
         best = candidate
-    return np.clip(best, *np.transpose(ALL_BOUNDS))
+    return full(matches, best)
 
 
-def report(goal, x):
-    print(f"# rload l {x[LOAD]:6.3f} um: open {goal.objective(x):7.3f} dB, held {goal.excess(x) + goal.target:7.3f} dB",
-          flush=True)
-
-
-# most least-gain with the held groups at the target and the open ones no worse than found
-def most_gain(goal, x):
-    model = goal.model
-    bound = max(goal.target, goal.objective(x))
-    constraints = [{"type": "ineq", "fun": lambda z: model.figures(full(x, z[:-1]))[2].ravel() - z[-1]},
-                   {"type": "ineq", "fun": lambda z: bound - goal.values(full(x, z[:-1]), goal.open)},
-                   {"type": "ineq", "fun": lambda z: goal.target - goal.values(full(x, z[:-1]), goal.held)}]
-    start = np.append(np.asarray(x)[FITTED], model.least_gain(x))
-    found = optimize.minimize(lambda z: -z[-1], start, method="SLSQP", constraints=constraints,
-                              bounds=BOUNDS + [(-60, 60)], options={"maxiter": 300, "ftol": 1e-10})
-    candidate = full(x, found.x[:-1])
-    if admissible(goal, candidate, bound) and model.least_gain(candidate) > model.least_gain(x):
-        return candidate
-    return np.asarray(x, dtype=float)
-
-
-def admissible(goal, x, bound):
-    return goal.met(x) and goal.objective(x) <= bound
-
-
-# rounding to the netlist's steps can cost a little, so nearby grid points are tried
-def rounded(goal, x):
-    model = goal.model
-    bound = max(goal.target, goal.objective(x))
-    best = np.round(np.asarray(x, dtype=float), 2)
-    for k in FITTED:
-        for step in (-0.01, 0.01):
-            trial = best.copy()
-            trial[k] = round(trial[k] + step, 2)
-            if not admissible(goal, best, bound):
-                if goal.penalised(trial) < goal.penalised(best):
-                    best = trial
-            elif admissible(goal, trial, bound) and model.least_gain(trial) > model.least_gain(best):
-                best = trial
-    return best
-
-
-def sizes(x, load_width):
-    lpad, cblk_in, lbase, lfeed, rload, cblk_out, lout, cpad, lser = x
+def sizes(x):
+    lpad, cblk_in, lbase, lfeed, cblk_outer, cblk_centre, rfb, cfb = x
     lines = []
-    for name, picohenry in (("lpad", lpad), ("lbasea/b", lbase), ("lfeed", lfeed), ("lser", lser), ("lout", lout)):
-        lines.append(f"{name:9} {picohenry:.2f}p, series {2 * math.pi * F0 * picohenry * 1e-12 / Q:.2f} Ohm")
-    for name, side in (("xcblka/b", cblk_in), ("xcblk out", cblk_out), ("xcpad", cpad)):
+    for name, picohenry in (("lpad", lpad), ("lbasea/b", lbase), ("lfeed1-3", lfeed)):
+        lines.append(f"{name:12} {picohenry:.2f}p, series {2 * math.pi * F0 * picohenry * 1e-12 / Q:.2f} Ohm")
+    for name, side in (("xcblka/b", cblk_in), ("xcblk1/3", cblk_outer), ("xcblk2", cblk_centre),
+                       ("xcfba/b", cfb)):
         farad = cmim_farad(CAP_AREA["typ"], side)
-        lines.append(f"{name:9} cap_cmim w=l={side:.2f} um, {farad * 1e15:.0f} fF")
-    lines.append(f"{'xrload':9} rppd w={load_width:g} um l={rload:.2f} um, "
-                 f"{rppd_ohm(SHEET['typ'], load_width, rload):.0f} Ohm")
+        lines.append(f"{name:12} cap_cmim w=l={side:.2f} um, {farad * 1e15:.0f} fF")
+    lines.append(f"{'xrfba/b':12} rppd w={FEEDBACK_WIDTH:g} um l={rfb:.2f} um, "
+                 f"{rppd_ohm(SHEET['typ'], FEEDBACK_WIDTH, rfb):.0f} Ohm")
     return lines
+
+
+# the fitted values written into the netlists, each coil with its Q = 10 resistor
+def apply(x, folder=ROOT / "circuit"):
+    lpad, cblk_in, lbase, lfeed, cblk_outer, cblk_centre, rfb, cfb = x
+    coils = {"lpad": ("rpad", lpad), "lbasea": ("rbasea", lbase), "lbaseb": ("rbaseb", lbase),
+             **{f"lfeed{k}": (f"rfeed{k}", lfeed) for k in (1, 2, 3)}}
+    sides = {"xcblka": cblk_in, "xcblkb": cblk_in, "xcblk1": cblk_outer, "xcblk2": cblk_centre,
+             "xcblk3": cblk_outer, "xcfba": cfb, "xcfbb": cfb}
+    lengths = {"xrfba": rfb, "xrfbb": rfb}
+    for cell in ("match_in", "match_out", "feedback"):
+        path = Path(folder) / f"{cell}.sp"
+        lines = path.read_text().split("\n")
+        for k, line in enumerate(lines):
+            tokens = line.split()
+            name = tokens[0].lower() if tokens else ""
+            if name in coils:
+                lines[k] = re.sub(r"^(\S+ \S+ \S+ )\S+", rf"\g<1>{coils[name][1]:.2f}p", line)
+            elif name in [resistor for resistor, _ in coils.values()]:
+                henry = next(value for resistor, value in coils.values() if resistor == name) * 1e-12
+                lines[k] = re.sub(r"^(\S+ \S+ \S+ )\S+", rf"\g<1>{2 * math.pi * F0 * henry / Q:.3f}", line)
+            elif name in sides:
+                side = f"{sides[name]:.2f}e-6"
+                lines[k] = re.sub(r"w=\S+ l=\S+", f"w={side} l={side}", line)
+            elif name in lengths:
+                lines[k] = re.sub(r"l=\S+", f"l={lengths[name]:.2f}e-6", line)
+        path.write_text("\n".join(lines))
 
 
 def table(model, x):
@@ -611,17 +623,17 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=-9.0, help="worst S11 and S22 in dB")
     parser.add_argument("--relax", nargs="+", default=[], metavar="VIEW:PORT",
                         help="groups minimised while every other group is held at the target, e.g. wired:s11")
-    parser.add_argument("--steps", type=int, default=10, help="bisection steps on the collector loading")
     parser.add_argument("--iterations", type=int, default=150, help="generations of each global search")
     parser.add_argument("--check", action="store_true", help="predict the netlists' values only")
     parser.add_argument("--load-floor", type=float, default=0.0, metavar="OHM",
-                        help="least parallel resistance presented to the collector at 60 GHz")
+                        help="least parallel resistance presented to the three collectors at 60 GHz")
     parser.add_argument("--efficiency-floor", type=float, default=0.0, metavar="SHARE",
                         help="least share of the collector's 60 GHz power that reaches the load")
     parser.add_argument("--efficiency", action="store_true",
                         help="maximise the load's share of the collector power with the reflections at the target")
     parser.add_argument("--gain-floor", type=float, default=9.0, metavar="DB",
                         help="least S21 in every view and corner, with --efficiency")
+    parser.add_argument("--apply", action="store_true", help="write the fitted values into the netlists")
     parser.add_argument("--corners", nargs="+", default=[], metavar="TOML",
                         help="more corners, such as the crossings, whose core data lie in the same folders")
     args = parser.parse_args(argv)
@@ -633,25 +645,27 @@ def main(argv=None):
     x = matches.values()
 
     print("# netlist values")
-    print("\n".join(sizes(x, matches.load_width)))
+    print("\n".join(sizes(x)))
     print("\n".join(table(model, x)))
     collector(model, x)
     if args.check:
         return 0
 
     if args.efficiency:
-        x = np.round(most_efficient(goal, x, args.gain_floor, args.iterations), 2)
+        x = most_efficient(goal, x, args.gain_floor, args.iterations)
     else:
-        x = least_loading(goal, x, args.steps, args.iterations)
-        x = rounded(goal, most_gain(goal, x))
+        x = minimax(goal, x, args.iterations)
+    x = np.round(x, 2)
 
     print("# fitted values")
-    print("\n".join(sizes(x, matches.load_width)))
+    print("\n".join(sizes(x)))
     print("\n".join(table(model, x)))
     collector(model, x)
     for (view, port), values in model.groups(x).items():
         print(f"{view}_{port}_max_db = {np.max(values):.3f}")
     print(f"s21_min_db = {model.least_gain(x):.3f}")
+    if args.apply:
+        apply(x)
     return 0
 
 

@@ -65,13 +65,20 @@ TIE = (-9.1, -8.4)
 MID_VIA = (1.45, 2.4)
 MID_STRAP = (2.0, 2.2)
 MID_JOIN = (7.5, 7.9)
+# The collector riser is as wide as the cell's collector pin, with a cut array at every level, because
+# a 1 um neck put 13 Ohm of cuts in series with each CB collector.
+COLL_NECK = 0.925
 COLL_VIA = (CB_ROW + 1.5, CB_ROW + 2.45)
-COLL_STACK = (11.9, 12.9)
+COLL_STACK = (11.5, 13.2)
+COLL_STACK_HALF = 1.2
 COLL_PAD = 12.15
+COLL_PAD_HALF = 2.0
 COLL_STRAP = 15.5
-# The output leaves the middle of the collector strap over the upper half, 24 um wide over the unit
-# plates and the ground strap, which keeps it near 5 pH.
-COLL_EXIT = ((COLUMNS // 2) * PITCH - 12.0, (COLUMNS // 2) * PITCH + 12.0)
+# The collector strap is cut into sections of five columns, each with its own port at its middle
+# column, where the output network's feed coil and dc block join. A strap fed from one point put
+# about 10 pH between the devices and that join, which the capacitance extraction cannot see.
+SECTION = 5
+SECTIONS = COLUMNS // SECTION
 
 # npn13G2 fixed cell, around its emitter
 NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
@@ -287,15 +294,15 @@ def draw_cascode(half, npn, unit, column):
     half.box("metal2", x - LIFT, MID_VIA[0], x + LIFT, CB_ROW + NPN_EMITTER[1] + 0.1)
 
     # CB collector out from under the unit on Metal2, then up to the collector strap
-    half.box("metal1", x - NECK, CB_ROW + NPN_COLLECTOR[1], x + NECK, COLL_VIA[1])
-    half.vias("metal1", x - NECK, COLL_VIA[0], x + NECK, COLL_VIA[1])
-    half.box("metal2", x - NECK, COLL_VIA[0], x + NECK, COLL_VIA[1])
-    half.box("metal2", x - LIFT, COLL_VIA[0], x + LIFT, COLL_STACK[1])
-    half.stack("metal2", "metal5", x - NECK, COLL_STACK[0], x + NECK, COLL_STACK[1])
-    half.box("metal5", x - NECK, COLL_STACK[0], x + NECK, COLL_PAD + 1.05)
-    half.box("topvia1", x - 0.21, COLL_PAD + 0.53, x + 0.21, COLL_PAD + 0.95)
-    half.box("topmetal1", x - 0.95, COLL_PAD, x + 0.95, COLL_PAD + 1.9)
-    half.box("topvia2", x - 0.45, COLL_PAD + 0.5, x + 0.45, COLL_PAD + 1.4)
+    half.box("metal1", x - COLL_NECK, CB_ROW + NPN_COLLECTOR[1], x + COLL_NECK, COLL_VIA[1])
+    half.vias("metal1", x - COLL_NECK, COLL_VIA[0], x + COLL_NECK, COLL_VIA[1])
+    half.box("metal2", x - COLL_NECK, COLL_VIA[0], x + COLL_NECK, COLL_STACK[1])
+    half.stack("metal2", "metal5", x - COLL_STACK_HALF, COLL_STACK[0], x + COLL_STACK_HALF, COLL_STACK[1])
+    for left in (-0.63, 0.21):
+        half.box("topvia1", x + left, COLL_PAD + 0.53, x + left + 0.42, COLL_PAD + 0.95)
+    half.box("topmetal1", x - COLL_PAD_HALF, COLL_PAD, x + COLL_PAD_HALF, COLL_PAD + 1.9)
+    for left in (-1.48, 0.58):
+        half.box("topvia2", x + left, COLL_PAD + 0.5, x + left + 0.9, COLL_PAD + 1.4)
 
     # VB2 unit over the pair, its top plate down to the CB base bus through a via wall beside it;
     # every cut level holds tens of vias, since one Via1 to Via4 cut is 9 Ohm
@@ -476,14 +483,15 @@ def draw_driver(layout, top, npn):
     band.box("metal2", last + MID_JOIN[0], MID_STRAP[0], last + MID_JOIN[1], 2 * MIRROR - MID_STRAP[0])
 
 
-    # collector strap down the middle, one tooth to each landing.
+    # collector strap down the middle, one section of five columns a port, one tooth to each landing.
     # The body stays 5 um from the unit plates, because edge fringe is most of a top-metal strap's capacitance.
-    band.box("topmetal2", -1.0, COLL_STRAP, last + 1.0, 2 * MIRROR - COLL_STRAP)
+    for section in range(SECTIONS):
+        first, end = section * SECTION * PITCH, (section * SECTION + SECTION - 1) * PITCH
+        band.box("topmetal2", first - COLL_PAD_HALF, COLL_STRAP, end + COLL_PAD_HALF, 2 * MIRROR - COLL_STRAP)
+        band.label("topmetal2", f"coll{section + 1}", (first + end) / 2, MIRROR)
     for column in range(COLUMNS):
-        band.box("topmetal2", column * PITCH - 1.0, COLL_PAD, column * PITCH + 1.0, 2 * MIRROR - COLL_PAD)
-    band.box("topmetal2", COLL_EXIT[0], COLL_STRAP, COLL_EXIT[1], 2 * MIRROR - GROUND_EDGE)
-
-    band.label("topmetal2", "coll", sum(COLL_EXIT) / 2, 2 * MIRROR - GROUND_EDGE - 1.0)
+        band.box("topmetal2", column * PITCH - COLL_PAD_HALF, COLL_PAD, column * PITCH + COLL_PAD_HALF,
+                 2 * MIRROR - COLL_PAD)
     for net in ("top1", "bot1", "bot2"):
         band.label("metal3", net, min(reach[net]) + 0.25, sum(tracks[net]) / 2)
     band.label("metal3", "vcc", start + 2.0, 21.0)
@@ -521,22 +529,18 @@ def wiring_rows(followers, hub):
     drop = [("via", "metal4", "topmetal1", island[0], {metal: cuts(metal, *island) for metal in ("metal4", "metal5")}),
             ("metal2-metal4", sum(BASE_BUS) / 2 - sum(ISLAND) / 2, 2 * ISLAND_HALF)]
 
-    # collector: each CB cell's riser to its column of the strap, the strap, and the exit
-    riser_path = [("metal1", COLL_VIA[1] - CB_ROW - NPN_COLLECTOR[1], 2 * NECK),
-                  ("via", "metal1", "metal2", 2 * NECK, cuts("metal1", 2 * NECK, COLL_VIA[1] - COLL_VIA[0])),
-                  ("metal2", sum(COLL_STACK) / 2 - sum(COLL_VIA) / 2, 2 * LIFT),
-                  ("via", "metal2", "metal5", 2 * NECK, cuts("metal2", 2 * NECK, COLL_STACK[1] - COLL_STACK[0])),
-                  ("metal5", COLL_PAD + 0.74 - sum(COLL_STACK) / 2, 2 * NECK),
-                  ("via", "metal5", "topmetal1", 1.9, 1),
-                  ("topmetal1", 0.5, 1.9),
-                  ("via", "topmetal1", "topmetal2", 1.9, 1),
-                  ("topmetal2", MIRROR - COLL_PAD - 0.95, 2.0)]
+    # collector: each CB cell's riser to its column of the strap, and the strap of its section
+    neck_width, stack_width = 2 * COLL_NECK, 2 * COLL_STACK_HALF
+    riser_path = [("metal1", COLL_VIA[1] - CB_ROW - NPN_COLLECTOR[1], neck_width),
+                  ("via", "metal1", "metal2", neck_width, cuts("metal1", neck_width, COLL_VIA[1] - COLL_VIA[0])),
+                  ("metal2", sum(COLL_STACK) / 2 - sum(COLL_VIA) / 2, neck_width),
+                  ("via", "metal2", "metal5", stack_width, cuts("metal2", stack_width, COLL_STACK[1] - COLL_STACK[0])),
+                  ("metal5", COLL_PAD + 0.74 - sum(COLL_STACK) / 2, stack_width),
+                  ("via", "metal5", "topmetal1", stack_width, 2),
+                  ("topmetal1", 0.5, 2 * COLL_PAD_HALF),
+                  ("via", "topmetal1", "topmetal2", 2 * COLL_PAD_HALF, 2),
+                  ("topmetal2", MIRROR - COLL_PAD - 0.95, 2 * COLL_PAD_HALF)]
     strap = 2 * (MIRROR - COLL_STRAP)
-    exit_x = sum(COLL_EXIT) / 2
-    exit_width = COLL_EXIT[1] - COLL_EXIT[0]
-    plates = 2 * MIRROR - CB_ROW + UNIT_DROP - UNIT_CAP / 2
-    exit_path = [("topmetal2", plates - MIRROR, exit_width),
-                 ("topmetal2", 2 * MIRROR - GROUND_EDGE - 1.0 - plates, exit_width, OVER_STRAP)]
 
     rows = []
     for half in range(2):
@@ -556,7 +560,7 @@ def wiring_rows(followers, hub):
             base = ("base_lower", "base_upper")[half]
             rows.append(path_row(f"neck{number}", base, f"base_tap{number}", f"xce{number}.b",
                                  (x, y(landing)), neck))
-            rows.append(path_row(f"riser{number}", "coll", f"xcb{number}.c", f"coll_tap{column + 1}",
+            rows.append(path_row(f"riser{number}", collector_net(column), f"xcb{number}.c", collector_tap(column),
                                  (x, y(COLL_STACK[0])), riser_path))
             if column < COLUMNS - 1:
                 rows.append(path_row(f"vb2_bus{number}", "vb2", f"xcb{number}.b", f"xcb{number + 1}.b",
@@ -569,23 +573,13 @@ def wiring_rows(followers, hub):
         rows.append(path_row(f"drop{half + 1}", port, port, f"base_tap{half * COLUMNS + FEED_COLUMN + 1}",
                              (feed_x, y((sum(ISLAND) + sum(BASE_BUS)) / 4)), drop))
 
-    # the strap between columns, cut where the exit leaves it unless that is at a column
-    exit_node = "coll_exit"
-    for column in range(COLUMNS):
-        if abs(column * PITCH - exit_x) < 1e-6:
-            exit_node = f"coll_tap{column + 1}"
+    # the strap between the columns of each section
     for column in range(COLUMNS - 1):
+        if collector_net(column) != collector_net(column + 1):
+            continue
         x = column * PITCH
-        start, end = f"coll_tap{column + 1}", f"coll_tap{column + 2}"
-        if x + 1e-6 < exit_x < x + PITCH - 1e-6:
-            rows.append(path_row(f"strap{column + 1}a", "coll", start, "coll_exit", ((x + exit_x) / 2, MIRROR),
-                                 [("topmetal2", exit_x - x, strap)]))
-            rows.append(path_row(f"strap{column + 1}b", "coll", "coll_exit", end, ((exit_x + x + PITCH) / 2, MIRROR),
-                                 [("topmetal2", x + PITCH - exit_x, strap)]))
-        else:
-            rows.append(path_row(f"strap{column + 1}", "coll", start, end, (x + PITCH / 2, MIRROR),
-                                 [("topmetal2", PITCH, strap)]))
-    rows.append(path_row("exit", "coll", exit_node, "coll", (exit_x, (3 * MIRROR - GROUND_EDGE) / 2), exit_path))
+        rows.append(path_row(f"strap{column + 1}", collector_net(column), collector_tap(column),
+                             collector_tap(column + 1), (x + PITCH / 2, MIRROR), [("topmetal2", PITCH, strap)]))
 
     for number, x in enumerate(followers, 1):
         rows.append(path_row(f"follower{number}", "vb2", f"xfol{number}.e", "vb2", ((x + hub) / 2, MIRROR),
@@ -593,6 +587,15 @@ def wiring_rows(followers, hub):
     rows.append(path_row("pulldown", "vb2", "xrpd.1", "vb2", ((hub + PULLDOWN_X) / 2, MIRROR),
                          [("metal3", hub - PULLDOWN_X - PULLDOWN_W / 2, 4.4)]))
     return rows
+
+
+def collector_net(column):
+    return f"coll{column // SECTION + 1}"
+
+
+# the port sits on the section's middle column
+def collector_tap(column):
+    return collector_net(column) if column % SECTION == SECTION // 2 else f"coll_tap{column + 1}"
 
 
 def far_resistance(rows, port, prefix):
@@ -618,6 +621,7 @@ def main():
     assert PITCH >= RISER + 0.84 + 1.64 + UNIT_CAP / 2 - 0.27, "pitch too small for the units"
     assert MIRROR - TAP_CAP / 2 - 0.3 >= GROUND_TOP + 1.64, "tap capacitor too tall for the array"
     assert FOLLOWER_START + (FOLLOWERS - 1) * FOLLOWER_PITCH + 3.35 < (COLUMNS - 1) * PITCH, "follower row too long"
+    assert SECTIONS * SECTION == COLUMNS and SECTION % 2, "the collector sections must split the columns evenly"
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -662,7 +666,8 @@ def main():
     box = top.dbbox()
     print(f"pa_core {box.width():.2f} x {box.height():.2f} um, written to {GDS.relative_to(ROOT)}")
     print(f"base bus: {far_resistance(rows, 'base_lower', 'base_tap'):.3f} Ohm from its port to the farthest CE branch; "
-          f"collector: {far_resistance(rows, 'coll', 'coll_tap'):.3f} Ohm to the farthest CB riser")
+          "collector: " + ", ".join(f"{far_resistance(rows, f'coll{k + 1}', 'xcb'):.3f}" for k in range(SECTIONS))
+          + " Ohm from each section's port to its farthest CB collector")
 
 
 main()

@@ -25,12 +25,15 @@ rsource emf rfin 50
 
 xin rfin base_lower base_upper feed 0 match_in
 xbias feed vcc 0 iref range loop loop ce_bias
-xcore base_lower base_upper coll vcc core_gnd ${core_name}
+xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd ${core_name}
+
+* feedback from the load node, which stands for rfout of pa60
+xfb out base_lower base_upper 0 feedback
 
 * core ground return as in pa60
 ${ground}
 
-* tuner
+* feed path and tuner of every collector section, the tuners joined at the load
 ${tuner}
 
 * load, returned through the output port

@@ -76,30 +76,62 @@ STATUSES = ("ok", "unreachable", "failed")
 CSV_NAME = "loadpull.csv"
 
 
-# collector feed coil of match_out
+# collector sections and their feed paths in match_out
+
+SECTIONS = (1, 2, 3)
+COLLECTORS = tuple(f"coll{section}" for section in SECTIONS)
+FEED_PARTS = ("lfline", "rfline", "lfeed", "rfeed")
+
 
 @dataclass(frozen=True)
 class Feed:
+    line_inductance: float
+    line_resistance: float
     inductance: float
     resistance: float
 
 
-def read_feed(netlist):
-    """The feed coil (lfeed and its series rfeed) of match_out in a netlist's text."""
+def feed_value(token):
+    """A value of match_out, where an estimated line may scale with wire_scale (1 in point.sp)."""
     import wired
 
-    _, body = wired.subckt(netlist, "match_out")
+    scaled = re.fullmatch(r"\{\s*([^{}*\s]+)\s*\*\s*wire_scale\s*\}", token, flags=re.I)
+    return wired.number(scaled[1] if scaled else token)
+
+
+def read_feed(netlist):
+    """The feed path of one collector section of match_out, which must be the same in all three."""
+    import wired
+
+    ports, body = wired.subckt(netlist, "match_out")
+    missing = [port for port in (*COLLECTORS, "vcc") if port not in ports]
+    if missing:
+        raise ValueError(f"match_out has no port {', '.join(missing)}")
     lines = {line.split()[0].lower(): line.split() for line in body}
-    for name in ("lfeed", "rfeed"):
-        if name not in lines or len(lines[name]) != 4:
-            raise ValueError(f"match_out has no two-node {name} line")
-    coil, resistor = lines["lfeed"], lines["rfeed"]
-    if coil[1].lower() != "coll" or coil[2].lower() != resistor[1].lower() or resistor[2].lower() != "vcc":
-        raise ValueError("lfeed and rfeed of match_out no longer run from coll to vcc in series")
-    feed = Feed(wired.number(coil[3]), wired.number(resistor[3]))
-    if not (feed.inductance > 0 and feed.resistance >= 0):
-        raise ValueError(f"match_out feed coil {coil[3]} with {resistor[3]}")
-    return feed
+    feeds = {}
+    for section in SECTIONS:
+        names = [f"{part}{section}" for part in FEED_PARTS]
+        for name in names:
+            if name not in lines or len(lines[name]) != 4:
+                raise ValueError(f"match_out has no two-node {name} line")
+        nodes = [[node.lower() for node in lines[name][1:3]] for name in names]
+        chained = all(nodes[k][1] == nodes[k + 1][0] for k in range(len(nodes) - 1))
+        if not chained or nodes[0][0] != f"coll{section}" or nodes[-1][1] != "vcc":
+            raise ValueError(f"{', '.join(names)} of match_out no longer run from coll{section} to vcc in series")
+        feed = Feed(*(feed_value(lines[name][3]) for name in names))
+        if not (feed.line_inductance >= 0 and feed.line_resistance >= 0 and feed.inductance > 0
+                and feed.resistance >= 0):
+            raise ValueError(f"match_out feed path of coll{section}: {' '.join(lines[name][3] for name in names)}")
+        feeds[section] = feed
+    if len(set(feeds.values())) != 1:
+        listed = "; ".join(f"coll{section} {describe_feed(feed)}" for section, feed in feeds.items())
+        raise ValueError(f"the feed paths of match_out differ between the sections ({listed})")
+    return feeds[SECTIONS[0]]
+
+
+def describe_feed(feed):
+    return (f"line {feed.line_inductance * 1e12:.4g} pH with {feed.line_resistance:.3g} Ohm, "
+            f"coil {feed.inductance * 1e12:.4g} pH with {feed.resistance:.4g} Ohm")
 
 
 def coil_resistance(inductance):
@@ -108,20 +140,23 @@ def coil_resistance(inductance):
 
 # tuner network
 
-def tuner_elements(topology, inductance, capacitance, feed):
-    """Elements (name, kind, node, node, value) from the collector to the load node."""
-    parts = [("feed", "rl", "coll", "vcc", (feed.resistance, feed.inductance))]
+def tuner_elements(topology, inductance, capacitance, feed, section):
+    """Elements (name, kind, node, node, value) of one section, from its collector to the shared load node."""
+    coll, mid = f"coll{section}", f"mid{section}"
+    parts = [(f"fline{section}", "rl", coll, f"fline{section}", (feed.line_resistance, feed.line_inductance)),
+             (f"feed{section}", "rl", f"fline{section}", "vcc", (feed.resistance, feed.inductance))]
+    tune, block = f"tune{section}", f"block{section}"
     if topology == "series_c":
-        parts += [("tune", "cap", "coll", "out", capacitance), ("tune", "coil", "out", "0", inductance)]
+        parts += [(tune, "cap", coll, "out", capacitance), (tune, "coil", "out", "0", inductance)]
     elif topology == "series_l":
-        parts += [("tune", "coil", "coll", "mid", inductance), ("tune", "cap", "mid", "0", capacitance),
-                  ("block", "cap", "mid", "out", DC_BLOCK)]
+        parts += [(tune, "coil", coll, mid, inductance), (tune, "cap", mid, "0", capacitance),
+                  (block, "cap", mid, "out", DC_BLOCK)]
     elif topology == "shunt_c":
-        parts += [("tune", "cap", "coll", "0", capacitance), ("tune", "coil", "coll", "mid", inductance),
-                  ("block", "cap", "mid", "out", DC_BLOCK)]
+        parts += [(tune, "cap", coll, "0", capacitance), (tune, "coil", coll, mid, inductance),
+                  (block, "cap", mid, "out", DC_BLOCK)]
     elif topology == "shunt_l":
         # the shunt coil returns to the decoupled supply, so it needs no dc block of its own
-        parts += [("tune", "coil", "coll", "vcc", inductance), ("tune", "cap", "coll", "out", capacitance)]
+        parts += [(tune, "coil", coll, "vcc", inductance), (tune, "cap", coll, "out", capacitance)]
     else:
         raise ValueError(f"unknown topology {topology}")
     return parts
@@ -132,6 +167,15 @@ FIXED = [("sup", "rl", "vcc", "0", (0.1, 0.5e-9)),
          ("dec", "cap", "vcc", "0", 2e-12),
          ("damp", "rc", "vcc", "0", (7.0, 10e-12)),
          ("load", "res", "out", "0", R0)]
+
+
+def network(topology, inductance, capacitance, feed, with_feed=True):
+    """Every section's feed path and tuner, joined at the supply and at the load."""
+    elements = [element for section in SECTIONS
+                for element in tuner_elements(topology, inductance, capacitance, feed, section)]
+    if not with_feed:
+        elements = [e for e in elements if not e[0].startswith(("fline", "feed"))]
+    return elements + FIXED
 
 
 def impedance(kind, value, frequency):
@@ -150,7 +194,7 @@ def impedance(kind, value, frequency):
 
 
 def node_voltages(elements, frequency, inject):
-    """Node voltages for 1 A injected at node inject."""
+    """Node voltages for 1 A injected at each node of inject."""
     nodes = sorted({node for element in elements for node in element[2:4]} - {"0"})
     index = {name: i for i, name in enumerate(nodes)}
     y = np.zeros((len(nodes), len(nodes)), dtype=complex)
@@ -163,18 +207,18 @@ def node_voltages(elements, frequency, inject):
             y[index[a], index[b]] -= g
             y[index[b], index[a]] -= g
     drive = np.zeros(len(nodes), dtype=complex)
-    drive[index[inject]] = 1
+    for node in inject:
+        drive[index[node]] = 1
     return dict(zip(nodes, np.linalg.solve(y, drive)))
 
 
 def presented(topology, inductance, capacitance, feed, with_feed=False):
-    """Impedance of the tuner at the collector and its loss in dB, without the feed coil unless with_feed."""
-    elements = tuner_elements(topology, inductance, capacitance, feed) + FIXED
-    if not with_feed:
-        elements = [e for e in elements if e[0] != "feed"]
-    v = node_voltages(elements, F0, "coll")
-    z = v["coll"]
-    efficiency = (abs(v["out"]) ** 2 / R0) / z.real
+    """Impedance at the three collectors joined and the tuners' loss in dB, without the feed paths unless
+    with_feed. Each section sees three times this impedance at its own port."""
+    v = node_voltages(network(topology, inductance, capacitance, feed, with_feed), F0, COLLECTORS)
+    sections = [v[node] for node in COLLECTORS]
+    z = sum(sections) / len(SECTIONS) ** 2
+    efficiency = (abs(v["out"]) ** 2 / R0) / sum(section.real for section in sections)
     return z, -10 * math.log10(efficiency)
 
 
@@ -191,7 +235,7 @@ def gamma(z):
 
 
 def solve_topology(topology, target, feed):
-    """Lossy element values presenting target at the collector; a list of (L, C)."""
+    """Lossy element values of one section's tuner presenting target at the joined collectors; a list of (L, C)."""
     goal = gamma(target)
 
     def residual(x):
@@ -200,9 +244,11 @@ def solve_topology(topology, target, feed):
         return np.array([d.real, d.imag])
 
     found = []
+    count = len(SECTIONS)
     for l_start in (15e-12, 60e-12, 250e-12):
         for c_start in (15e-15, 60e-15, 250e-15, 1e-12):
-            x = np.log([l_start, c_start])
+            # each section's tuner works into three times the load
+            x = np.log([l_start * count, c_start / count])
             for _ in range(60):
                 r = residual(x)
                 if np.hypot(*r) < 1e-9:
@@ -259,15 +305,18 @@ def design_tuner(target, feed):
 
 def spice_lines(tuner, feed):
     lines = []
-    for name, kind, a, b, value in tuner_elements(tuner.topology, tuner.inductance, tuner.capacitance, feed):
-        if kind == "rl":
-            lines.append(f"l{name} {a} l{name}_q {value[1]:.6g}")
-            lines.append(f"r{name} l{name}_q {b} {value[0]:.6g}")
-        elif kind == "coil":
-            lines.append(f"l{name} {a} l{name}_q {value:.5g}")
-            lines.append(f"r{name} l{name}_q {b} {coil_resistance(value):.5g}")
-        else:
-            lines.append(f"c{name} {a} {b} {value:.5g}")
+    for section in SECTIONS:
+        lines.append(f"* section {section}")
+        for name, kind, a, b, value in tuner_elements(tuner.topology, tuner.inductance, tuner.capacitance, feed,
+                                                      section):
+            if kind == "rl":
+                lines.append(f"l{name} {a} l{name}_q {value[1]:.6g}")
+                lines.append(f"r{name} l{name}_q {b} {value[0]:.6g}")
+            elif kind == "coil":
+                lines.append(f"l{name} {a} l{name}_q {value:.5g}")
+                lines.append(f"r{name} l{name}_q {b} {coil_resistance(value):.5g}")
+            else:
+                lines.append(f"c{name} {a} {b} {value:.5g}")
     return "\n".join(lines)
 
 
@@ -418,8 +467,9 @@ def sweep(args):
             raise ValueError(f"the wired core is named {name}")
     else:
         # the netlist's own pa_core, as signoff extracted it
-        if not re.search(r"^\.subckt pa_core base_lower base_upper coll vcc gnd\s*$", text, flags=re.M | re.I):
-            raise ValueError("the netlist holds no pa_core with the ports base_lower base_upper coll vcc gnd")
+        ports = f"base_lower base_upper {' '.join(COLLECTORS)} vcc gnd"
+        if not re.search(rf"^\.subckt pa_core {ports}\s*$", text, flags=re.M | re.I):
+            raise ValueError(f"the netlist holds no pa_core with the ports {ports}")
         core, name = "", "pa_core"
     values = {"view": args.view, "core_name": name, "corner": corner, "header": header, "netlist": netlist, "core": core,
               "ground": core_sparam.ground_return(), "feed": feed, "drive": drive_pwl(), "f0": f"{F0:g}",
@@ -437,8 +487,8 @@ def sweep(args):
             for point, target, tuner in zip(points, targets, tuners)]
     for path in (netlist, ROOT / "circuit" / "pa_core.sp", ROOT / "circuit" / "pa60.sp", Path(args.table)):
         print(f"# {path.name} sha256 {hashlib.sha256(path.read_bytes()).hexdigest()[:16]}")
-    print(f"# {len(targets)} load points, {sum(t is not None for t in tuners)} reachable, feed coil "
-          f"{feed.inductance * 1e12:.4g} pH with {feed.resistance:.4g} Ohm, {args.jobs} runs at once")
+    print(f"# {len(targets)} load points, {sum(t is not None for t in tuners)} reachable, feed path of each of "
+          f"{len(SECTIONS)} sections {describe_feed(feed)}, {args.jobs} runs at once")
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = [job.row for job in pool.map(lambda job: run(job, template, values, vdd), jobs)]
@@ -520,7 +570,7 @@ def near(rows, key, within):
 
 def describe(row):
     return (f"Z = {number(row, 'z_r_ohm'):.1f} {number(row, 'z_x_ohm'):+.1f}j Ohm (point {row['point']}), "
-            f"{number(row, 'parallel_r_ohm'):.1f} Ohm || {number(row, 'parallel_c_ff'):.1f} fF with the feed coil, "
+            f"{number(row, 'parallel_r_ohm'):.1f} Ohm || {number(row, 'parallel_c_ff'):.1f} fF with the feed paths, "
             f"OP1dB {number(row, 'op1db_dbm'):.2f} dBm, PAE {number(row, 'pae_op1db_pct'):.1f} %, "
             f"gain {number(row, 'gain_ss_db'):.2f} dB, S22 {number(row, 's22_max_db'):.1f} dB")
 
@@ -561,12 +611,15 @@ def plot(path, results, title):
             style = {"ok": (".", "0.2"), "unreachable": ("x", "0.6")}.get(r["status"], ("x", "red"))
             axes.plot(g.real, g.imag, style[0], ms=3, color=style[1])
         ok = [r for r in rows if r["status"] == "ok"]
+        triangles = None
         if len(ok) >= 4:
             g = np.array([gamma(complex(number(r, "z_r_ohm"), number(r, "z_x_ohm"))) for r in ok])
             triangles = Triangulation(g.real, g.imag)
             corners = g[triangles.triangles]
             edges = np.abs(corners - np.roll(corners, 1, axis=1)).max(axis=1)
             triangles.set_mask(edges > 1.5 * GRID_PITCH)
+        # a few scattered points leave every triangle masked, which tricontour refuses
+        if triangles is not None and not triangles.mask.all():
             op1db = np.array([number(r, "op1db_dbm") for r in ok])
             pae = np.array([number(r, "pae_op1db_pct") for r in ok])
             lines = axes.tricontour(triangles, op1db, levels=np.arange(np.floor(op1db.min()), op1db.max(), 0.5),
@@ -585,7 +638,7 @@ def plot(path, results, title):
         if limited:
             g = gamma(complex(number(limited, "z_r_ohm"), number(limited, "z_x_ohm")))
             axes.plot(g.real, g.imag, "s", ms=6, mfc="none", color="tab:green")
-    figure.text(0.5, 0.015, f"{title}\ntuner impedance at the collector without the feed coil, 50 Ohm Smith chart\n"
+    figure.text(0.5, 0.015, f"{title}\ntuners' impedance at the joined collectors without the feed paths, 50 Ohm Smith chart\n"
                 "OP1dB in dBm (solid), PAE at OP1dB in % (dashed), best OP1dB (star), best PAE at OP1dB (diamond), "
                 f"best OP1dB with S22 <= {S22_LIMIT:g} dB (square)", ha="center", fontsize=7)
     figure.tight_layout(rect=(0, 0.09, 1, 1))
@@ -687,30 +740,37 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
         "",
         paragraph(
             f"{CORE_TEXT[view]} is loaded "
-            "at its collector by a lumped two-element tuner in place of `match_out`. The collector feed coil of "
-            f"`match_out` stays ({feed.inductance * 1e12:.4g} pH with {feed.resistance:.3g} Ohm, as in signoff's "
-            "netlist), and every tuner coil has the series resistor for Q = 10 at 60 GHz. `match_in` and "
-            "`ce_bias` are those of the netlist. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and "
-            "by 10 pF with 7 Ohm, and the core returns to ground through the 0.6 pH and 2 mOhm of "
-            "`circuit/pa60.sp`. An EMF behind 50 Ohm drives `match_in`."),
+            f"at its three collector sections (`{'`, `'.join(COLLECTORS)}`) by lumped two-element "
+            "tuners in place of `match_out`. Every section has its own copy of the tuner, which presents three "
+            "times the grid's load at the section's port, and the three tuner outputs join at the 50 Ohm load, so "
+            "the joined collectors see the grid's load. Every section also keeps its feed path of `match_out`, "
+            f"a feed line of {feed.line_inductance * 1e12:.4g} pH with {feed.line_resistance:.3g} Ohm and a feed "
+            f"coil of {feed.inductance * 1e12:.4g} pH with {feed.resistance:.4g} Ohm to VCC, as in signoff's "
+            "netlist. Every tuner coil has the series resistor for Q = 10 at 60 GHz. `match_in`, `ce_bias` and "
+            "`feedback` are those of the netlist, and `feedback` is driven from the load node, which stands for "
+            "`rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm, and "
+            "the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. An EMF behind 50 Ohm "
+            "drives `match_in`."),
         "",
         paragraph(
             f"Each load point is one transient whose available power steps from {DRIVE_DBM[0]:g} to "
             f"{DRIVE_DBM[-1]:+g} dBm in {len(DRIVE_DBM)} steps of {STEP * 1e9:g} ns, measured by "
             f"`measure/power.py` over the last {WINDOW_PERIODS} periods of each step. OP1dB and PAE are taken "
-            "at the 50 Ohm load, so they include the tuner's loss. S22 is an AC estimate from "
-            f"{BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz with the tuner as the output match. The grid holds "
+            "at the 50 Ohm load, so they include the tuners' loss. S22 is an AC estimate at the load port from "
+            f"{BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz with the tuners as the output match. The grid holds "
             f"{grid_size} points, hexagonal in the reflection plane with a pitch of {GRID_PITCH:g} within "
             f"{GRID_RADIUS:g} of {center}, and spans {span(first, 'target_r_ohm', 'Ohm')} with "
             f"{span(first, 'target_x_ohm', 'Ohm')} reactance. `contours.png` draws OP1dB and PAE at OP1dB over "
-            "the tuner impedance at each corner, and `CORNER.csv` lists every point."),
+            "the tuners' impedance at each corner, and `CORNER.csv` lists every point."),
         "",
         "## Optimum loads",
         "",
         paragraph(
-            "The tuner impedance is taken at the collector without the feed coil. The collector load is the "
-            "tuner with the feed coil in parallel, given in series form and as a parallel R and C, where a "
-            "negative C is an inductive susceptance."),
+            "The tuner impedance is that of the three tuners at the joined collectors without the feed paths, "
+            "and each section's port sees three times it. The collector load is the tuners with the three feed "
+            "paths in parallel, at the joined collectors, given in series form and as a parallel R and C, where "
+            "a negative C is an inductive susceptance. The tuner elements of `CORNER.csv` are those of one "
+            "section."),
         "",
         "| corner | optimum | point | tuner | collector load | parallel form | gain | OP1dB | PAE at OP1dB | S22 |",
         "|---|---|---|---|---|---|---|---|---|---|",
@@ -729,7 +789,7 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
     text += ["", paragraph(
         "The breadth of each optimum is given by the loads whose OP1dB lies within 0.2 dB of the best, and by "
         "those whose PAE at OP1dB lies within 1 percentage point of the best, as tuner impedance and as the "
-        "parallel form at the collector."), "",
+        "parallel form at the joined collectors."), "",
         "| corner | OP1dB within 0.2 dB | PAE at OP1dB within 1 point |", "|---|---|---|"]
     for corner, rows in results.items():
         if best(rows) is not None:
@@ -740,14 +800,14 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
     if choice is not None and len(results) > 1:
         notes.append(
             f"Over the {len(results)} corners, point {choice['point']} ({series(choice)}, or {shunt(choice)} at "
-            f"the collector) gives the highest OP1dB at the worst corner, {number(choice, 'op1db_dbm'):.2f} dBm "
+            f"the joined collectors) gives the highest OP1dB at the worst corner, {number(choice, 'op1db_dbm'):.2f} dBm "
             f"at {choice['corner']}.")
     limited = [corner for corner, rows in results.items() if best(rows, s22_limit=S22_LIMIT) is not None]
     if limited:
-        notes.append(f"S22 with the tuner as the output match reaches {S22_LIMIT:g} dB on some load at "
+        notes.append(f"S22 with the tuners as the output match reaches {S22_LIMIT:g} dB on some load at "
                      f"{', '.join(limited)}.")
     else:
-        notes.append(f"No load brings S22 to {S22_LIMIT:g} dB with the tuner as the output match, so the output "
+        notes.append(f"No load brings S22 to {S22_LIMIT:g} dB with the tuners as the output match, so the output "
                      "match must add loss or a second section.")
     text += ["", paragraph(" ".join(notes))]
 
@@ -778,7 +838,8 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
         f"{', '.join(missing) + ' and the low range' if missing else 'The low range'} "
         f"{'were' if missing else 'was'} not run. Neither mismatch nor the stability of the "
         "amplifier on these loads was checked, and the harmonic loads are whatever the two tuner elements give. "
-        "The collector loading and the wire capacitance of `match_out` are left out with the rest of it, and the "
+        "The line capacitance of `match_out` is left out with the rest of it, the tuners are designed without "
+        "the loading of `feedback` at the load node, and the "
         + ("wired view has no mutual inductance." if view == "wired" else
            "extracted view has no wiring inductance or resistance.")), ""]
     return "\n".join(text)
@@ -798,7 +859,7 @@ def gather(args):
         views.add(read_view(folder / CSV_NAME))
         jobs.add(read_jobs(folder / "command.log"))
     if len(feeds) != 1:
-        raise ValueError("the corners ran with different feed coils")
+        raise ValueError("the corners ran with different feed paths")
     if len(views) != 1 or len(jobs) != 1:
         raise ValueError("the corners ran on different views or with different runs at once")
     view = views.pop()

@@ -56,21 +56,50 @@ def test_kit_values():
     assert matches.coil(2 * math.pi * 60e9, 40e-12).real == pytest.approx(1.508, rel=1e-3)
 
 
+def copy_netlists(folder, **changed):
+    for cell in ("match_in", "match_out", "feedback"):
+        (folder / f"{cell}.sp").write_text(changed.get(cell, (ROOT / "circuit" / f"{cell}.sp").read_text()))
+
+
 def test_netlist_topology_is_checked(tmp_path):
     text = (ROOT / "circuit" / "match_in.sp").read_text()
     assert "lbaseb base_upper baseb_q" in text
-    (tmp_path / "match_in.sp").write_text(text.replace("lbaseb base_upper baseb_q", "lbaseb base_lower baseb_q"))
-    (tmp_path / "match_out.sp").write_text((ROOT / "circuit" / "match_out.sp").read_text())
+    copy_netlists(tmp_path, match_in=text.replace("lbaseb base_upper baseb_q", "lbaseb base_lower baseb_q"))
     with pytest.raises(ValueError, match="lbaseb"):
         matches.Matches.read(tmp_path)
 
 
 def test_coil_resistor_follows_q(tmp_path):
     text = (ROOT / "circuit" / "match_out.sp").read_text()
-    (tmp_path / "match_in.sp").write_text((ROOT / "circuit" / "match_in.sp").read_text())
-    (tmp_path / "match_out.sp").write_text(re.sub(r"(?m)^rfeed feed_q vcc \S+", "rfeed feed_q vcc 15.2", text))
-    with pytest.raises(ValueError, match="rfeed"):
+    copy_netlists(tmp_path, match_out=re.sub(r"(?m)^rfeed2 feed2_q vcc \S+", "rfeed2 feed2_q vcc 33.9", text))
+    with pytest.raises(ValueError, match="rfeed2"):
         matches.Matches.read(tmp_path)
+
+
+def test_unequal_feed_coils_fail(tmp_path):
+    text = (ROOT / "circuit" / "match_out.sp").read_text()
+    found = re.search(r"(?m)^lfeed3 fline3 feed3_q (\S+)\nrfeed3 feed3_q vcc (\S+)", text)
+    henry = matches.number(found[1]) * 1.1
+    changed = text.replace(found[0], f"lfeed3 fline3 feed3_q {henry:.6g}\nrfeed3 feed3_q vcc "
+                           f"{2 * math.pi * matches.F0 * henry / matches.Q:.6g}")
+    copy_netlists(tmp_path, match_out=changed)
+    with pytest.raises(ValueError, match="differ"):
+        matches.Matches.read(tmp_path).values()
+
+
+def test_wiring_estimate_read_at_unit_scale():
+    assert matches.number("{18.3p*wire_scale}") == pytest.approx(18.3e-12)
+    with pytest.raises(ValueError):
+        matches.number("{18.3p*other}")
+
+
+def test_centre_block_matches_the_outer_branch():
+    found = matches.Matches.read()
+    omega = 2 * math.pi * matches.F0
+    centre = matches.centre_side(found, 12.0)
+    outer = 1 / (omega * matches.cmim_farad(matches.CAP_AREA["typ"], 12.0)) + omega * found.match_out["lcomb1"]
+    assert 1 / (omega * matches.cmim_farad(matches.CAP_AREA["typ"], centre)) == pytest.approx(outer, rel=1e-9)
+    assert centre < 12.0
 
 
 # the output network of the netlists, with no core data
@@ -81,28 +110,37 @@ def output_model():
     return model, matches.rppd_ohm(matches.SHEET["typ"], pad["w"], pad["l"])
 
 
-def test_output_network_reduces_to_the_pad_resistor_and_the_load():
-    # coils and caps pushed to opens and shorts, so 50 Ohm, the 1.5 kOhm pad resistor and the series
-    # cap's own 55 mOhm remain
-    model, pad_ohm = output_model()
-    x = [0, 0, 0, 1e9, 1e9, 1e4, 1e9, 1e-4, 1e-9]
-    shunt = 1 / (1 / 50 + 1 / pad_ohm)
-    assert model.presented_ohm(x) == pytest.approx(shunt + matches.CAP_SERIES, rel=1e-4)
-    assert model.efficiency(x) == pytest.approx(pad_ohm / (pad_ohm + 50) * shunt / (shunt + matches.CAP_SERIES), rel=1e-4)
+# coils and feedback pushed to opens, the dc blocks to shorts
+OPEN = [60, 6, 30, 1e9, 1e4, 1e4, 1e9, 1e-4]
 
 
 def test_shares_of_the_collector_power():
-    # the same reduced network: the pad resistor and the load split the power that passes the series
-    # cap's 55 mOhm, and a 40 pH feed coil at Q = 10 takes its own share at the collector
     model, pad_ohm = output_model()
-    x = [0, 0, 0, 40.0, 1e9, 1e4, 1e9, 1e-4, 1e-9]
-    shares = model.shares(x)
+    shares = model.shares(OPEN)
     assert sum(shares.values()) == pytest.approx(1.0, abs=1e-9)
-    assert shares["load"] == pytest.approx(model.efficiency(x), rel=1e-9)
+    assert shares["load"] == pytest.approx(model.efficiency(OPEN), rel=1e-12)
     assert shares["xrpad"] / shares["load"] == pytest.approx(50 / pad_ohm, rel=1e-6)
+    assert shares["lfeed"] < 1e-6 and shares["xrfb"] < 1e-6
 
-    omega = 2 * math.pi * matches.F0
-    feed = 1 / (1j * omega * 40e-12 + omega * 40e-12 / matches.Q)
-    arm = 1 / (matches.CAP_SERIES + 1 / (1 / 50 + 1 / pad_ohm))
-    assert shares["lfeed"] == pytest.approx(feed.real / (feed.real + arm.real), rel=1e-3)
-    assert shares["lser"] == pytest.approx(0.0, abs=1e-9)
+
+def test_presented_load_is_the_pad_in_parallel_with_50_ohm():
+    # with the estimated lines taken out, the three blocks' own 55 mOhm stand in series with the pad
+    # resistor in parallel with the load
+    model, pad_ohm = output_model()
+    match_out = model.matches.match_out
+    for name in match_out:
+        if re.fullmatch(r"[lr](fline|bline|comb)[0-9]", name):
+            match_out[name] = 1e-18 if name[0] == "l" else 1e-9
+        elif name.startswith("cw"):
+            match_out[name] = 1e-21
+    expected = 1 / (1 / 50 + 1 / pad_ohm) + matches.CAP_SERIES / 3
+    assert model.presented_ohm(OPEN) == pytest.approx(expected, rel=1e-4)
+
+
+def test_a_lossy_feed_coil_takes_its_share():
+    model, _ = output_model()
+    lossy = list(OPEN)
+    lossy[3] = 60.0
+    shares = model.shares(lossy)
+    assert 0.05 < shares["lfeed"] < 0.95
+    assert shares["load"] < model.shares(OPEN)["load"]

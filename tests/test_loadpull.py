@@ -11,16 +11,19 @@ sys.path.insert(0, str(ROOT / "loadpull"))
 import sweep  # noqa: E402
 
 W = 2 * math.pi * sweep.F0
-FEED = sweep.Feed(40.81e-12, 1.54)
+FEED = sweep.Feed(18.3e-12, 0.11, 67.72e-12, 2.553)
 
 MATCH_OUT = """* cells
 .subckt match_in rfin base_lower base_upper feed gnd
 lfeed rfin x 1n
 .ends match_in
-.subckt match_out coll rfout vcc gnd
-lfeed coll feed_q 40.81p
-rfeed feed_q vcc 1.54
-xcrf vcc gnd cap_cmim w=36e-6 l=36e-6
+.subckt match_out coll1 coll2 coll3 rfout vcc gnd
+""" + "".join(f"""lfline{k} coll{k} fline{k}_r {{18.3p*wire_scale}}
+rfline{k} fline{k}_r fline{k} 0.11
+lfeed{k} fline{k} feed{k}_q 67.72p
+rfeed{k} feed{k}_q vcc 2.553 ; Q = 10
+lbline{k} coll{k} bline{k}_r {{14.5p*wire_scale}}
+""" for k in (1, 2, 3)) + """xcrf vcc gnd cap_cmim w=36e-6 l=36e-6
 .ends match_out
 """
 
@@ -46,16 +49,31 @@ def test_parallel_refuses_a_load_without_loss():
         sweep.parallel(30j)
 
 
-def test_feed_coil_read_from_match_out_alone():
-    assert sweep.read_feed(MATCH_OUT) == sweep.Feed(40.81e-12, 1.54)
+def test_feed_path_read_from_match_out_alone():
+    assert sweep.read_feed(MATCH_OUT) == FEED
 
 
-@pytest.mark.parametrize("old, new", [("rfeed feed_q vcc 1.54\n", ""),
-                                      ("lfeed coll feed_q", "lfeed rfout feed_q"),
-                                      ("rfeed feed_q vcc", "rfeed feed_q gnd"),
-                                      ("40.81p", "forty")])
-def test_feed_coil_garbled_fails(old, new):
+@pytest.mark.parametrize("old, new", [("rfeed2 feed2_q vcc 2.553 ; Q = 10\n", ""),
+                                      ("lfeed3 fline3 feed3_q", "lfeed3 fline2 feed3_q"),
+                                      ("lfline1 coll1", "lfline1 coll2"),
+                                      ("rfeed1 feed1_q vcc", "rfeed1 feed1_q gnd"),
+                                      ("lfeed1 fline1 feed1_q 67.72p", "lfeed1 fline1 feed1_q forty"),
+                                      ("{18.3p*wire_scale}", "{18.3p*scale}"),
+                                      ("match_out coll1 coll2 coll3", "match_out coll1 coll2")])
+def test_feed_path_garbled_fails(old, new):
+    assert old in MATCH_OUT
     with pytest.raises(ValueError):
+        sweep.read_feed(MATCH_OUT.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [("lfeed2 fline2 feed2_q 67.72p", "lfeed2 fline2 feed2_q 68.5p"),
+                                      ("rfeed3 feed3_q vcc 2.553", "rfeed3 feed3_q vcc 2.6"),
+                                      ("rfline1 fline1_r fline1 0.11", "rfline1 fline1_r fline1 0.12"),
+                                      ("lfline3 coll3 fline3_r {18.3p*wire_scale}",
+                                       "lfline3 coll3 fline3_r {20p*wire_scale}")])
+def test_feed_paths_that_differ_fail(old, new):
+    assert old in MATCH_OUT
+    with pytest.raises(ValueError, match="differ between the sections"):
         sweep.read_feed(MATCH_OUT.replace(old, new))
 
 
@@ -68,30 +86,68 @@ def supply():
     return 1 / (1 / (0.1 + 1j * W * 0.5e-9) + 1j * W * 2e-12 + 1 / (7 + 1 / (1j * W * 10e-12)))
 
 
-def test_series_c_tuner_alone():
-    inductance, capacitance = 120e-12, 80e-15
-    coil = inductance * W / sweep.Q + 1j * W * inductance
-    expected = 1 / (1j * W * capacitance) + 1 / (1 / coil + 1 / 50)
+def coil(inductance):
+    return inductance * W / sweep.Q + 1j * W * inductance
+
+
+# each section's tuner works into the shared 50 Ohm, which is 150 Ohm to each of the three
+def test_three_series_c_tuners_share_the_load():
+    inductance, capacitance = 360e-12, 27e-15
+    section = 1 / (1j * W * capacitance) + 1 / (1 / coil(inductance) + 1 / 150)
     z, loss = sweep.presented("series_c", inductance, capacitance, FEED)
-    assert z == pytest.approx(expected, rel=1e-9)
-    assert loss > 0
+    assert z == pytest.approx(section / 3, rel=1e-9)
+    shunt = 1 / (1 / coil(inductance) + 1 / 150)
+    assert loss == pytest.approx(-10 * math.log10(abs(shunt) ** 2 / 150 / shunt.real), rel=1e-9)
 
 
-def test_feed_coil_in_parallel_through_the_supply():
-    inductance, capacitance = 70e-12, 60e-15
+def test_three_shunt_c_tuners_share_the_load():
+    inductance, capacitance = 200e-12, 20e-15
+    series = coil(inductance) + 1 / (1j * W * sweep.DC_BLOCK) + 150
+    section = 1 / (1j * W * capacitance + 1 / series)
+    z, loss = sweep.presented("shunt_c", inductance, capacitance, FEED)
+    assert z == pytest.approx(section / 3, rel=1e-9)
+    assert loss == pytest.approx(-10 * math.log10(150 / series.real), rel=1e-9)
+
+
+def test_feed_paths_in_parallel_through_the_supply():
+    inductance, capacitance = 200e-12, 20e-15
     alone, _ = sweep.presented("shunt_c", inductance, capacitance, FEED)
     with_feed, _ = sweep.presented("shunt_c", inductance, capacitance, FEED, with_feed=True)
-    branch = FEED.resistance + 1j * W * FEED.inductance + supply()
+    path = FEED.line_resistance + FEED.resistance + 1j * W * (FEED.line_inductance + FEED.inductance)
+    branch = path / 3 + supply()
     assert with_feed == pytest.approx(1 / (1 / alone + 1 / branch), rel=1e-9)
 
 
-@pytest.mark.parametrize("target", [30 - 30j, 80 + 10j, 15 - 60j])
-def test_designed_tuner_presents_its_target(target):
+def one_section(tuner):
+    """One section's tuner alone, into three times the shared supply and load."""
+    elements = [e for e in sweep.tuner_elements(tuner.topology, tuner.inductance, tuner.capacitance, FEED, 1)
+                if e[1] != "rl"]
+    elements += [("sup", "rl", "vcc", "0", (0.3, 1.5e-9)), ("dec", "cap", "vcc", "0", 2e-12 / 3),
+                 ("damp", "rc", "vcc", "0", (21.0, 10e-12 / 3)), ("load", "res", "out", "0", 150.0)]
+    return sweep.node_voltages(elements, sweep.F0, ["coll1"])["coll1"]
+
+
+@pytest.mark.parametrize("target", [30 - 30j, 80 + 10j, 15 - 60j, 11.3 + 3.8j, 48.7 - 11.5j])
+def test_designed_tuners_present_their_target(target):
     tuner = sweep.design_tuner(target, FEED)
     assert tuner is not None
     assert tuner.z == pytest.approx(target, abs=0.02)
+    assert one_section(tuner) == pytest.approx(3 * target, abs=0.06)
     z_feed, _ = sweep.presented(tuner.topology, tuner.inductance, tuner.capacitance, FEED, with_feed=True)
     assert tuner.z_feed == z_feed
+
+
+def test_deck_has_a_feed_path_and_a_tuner_for_every_section():
+    tuner = sweep.Tuner("series_c", 360e-12, 27e-15, 0j, 0j, 0.0)
+    lines = sweep.spice_lines(tuner, FEED).splitlines()
+    for k in (1, 2, 3):
+        assert f"lfline{k} coll{k} lfline{k}_q 1.83e-11" in lines
+        assert f"rfline{k} lfline{k}_q fline{k} 0.11" in lines
+        assert f"lfeed{k} fline{k} lfeed{k}_q 6.772e-11" in lines
+        assert f"rfeed{k} lfeed{k}_q vcc 2.553" in lines
+        assert f"ctune{k} coll{k} out 2.7e-14" in lines
+        assert f"ltune{k} out ltune{k}_q 3.6e-10" in lines
+    assert len([line for line in lines if not line.startswith("*")]) == 3 * 7
 
 
 def test_grid_is_the_hexagon_around_its_centre():
@@ -203,7 +259,8 @@ def run_folder(tmp_path, corners, s22=-10.0, view="wired", jobs=2):
         sweep.write_csv(folder / sweep.CSV_NAME, rows, f"{corner}, {view} view, 2 load points")
         (folder / "cells.spice").write_text(MATCH_OUT)
         (folder / "command.log").write_text(
-            f"# 2 load points, 2 reachable, feed coil 40.81 pH with 1.54 Ohm, {jobs} runs at once\n")
+            f"# 2 load points, 2 reachable, feed path of each of 3 sections line 18.3 pH with 0.11 Ohm, "
+            f"coil 67.72 pH with 2.553 Ohm, {jobs} runs at once\n")
     (tmp_path / "sim.log").write_text("exit status 0\n")
 
 
@@ -215,7 +272,9 @@ def test_gather_writes_the_record(tmp_path):
     assert status == 0
     text = (out / "README.md").read_text()
     assert text.startswith("<!-- generated by loadpull/sweep.py")
-    assert "40.81 pH" in text
+    flat = " ".join(text.split())
+    assert "a feed line of 18.3 pH with 0.11 Ohm and a feed coil of 67.72 pH with 2.553 Ohm" in flat
+    assert "three times the grid's load" in flat
     assert "| tt | OP1dB | 0 |" in text and "| slow_hot | PAE at OP1dB | 1 |" in text
     assert (out / "tt.csv").is_file() and (out / "contours.png").stat().st_size > 0
 
@@ -267,7 +326,7 @@ def test_point_whose_run_breaks_fails(tmp_path, monkeypatch, script, note):
     sweep.run(job, template, values, 3.0)
     assert job.row["status"] == "failed"
     assert note in job.row["note"]
-    assert "lfeed coll lfeed_q 4.081e-11" in (job.folder / "deck.sp").read_text()
+    assert "lfeed2 fline2 lfeed2_q 6.772e-11" in (job.folder / "deck.sp").read_text()
     assert not (job.folder / "wave.txt").exists()
 
 
@@ -390,13 +449,15 @@ def test_command_log_without_its_runs_fails(tmp_path):
         sweep.read_jobs(path)
 
 
-def test_extracted_view_needs_the_netlists_pa_core(tmp_path, monkeypatch):
+@pytest.mark.parametrize("core", ["", ".subckt pa_core base_lower base_upper coll vcc gnd\n.ends pa_core\n"])
+def test_extracted_view_needs_the_netlists_pa_core(tmp_path, monkeypatch, capsys, core):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(MATCH_OUT)
+    netlist.write_text(core + MATCH_OUT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "slow_hot")
     monkeypatch.setenv("SIGNOFF_VDD", "2.85")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert sweep.main(["sweep", "--view", "extracted", "--points", "0"]) == 1
+    assert "base_lower base_upper coll1 coll2 coll3 vcc gnd" in capsys.readouterr().err
     assert not list(tmp_path.glob("p00"))

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["pa_core", "ce_bias", "match_in", "match_out"]
+BLOCKS = ["pa_core", "ce_bias", "match_in", "match_out", "feedback"]
 KIT_DEVICES = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 COIL_Q = 10
 COIL_FREQUENCY = 60e9
@@ -56,7 +56,7 @@ def test_block_holds_kit_devices_coils_and_wire_loads_only(block):
 def test_every_coil_has_the_resistor_for_q_of_ten(block):
     words = elements((ROOT / "circuit" / f"{block}.sp").read_text())
     resistors = {tuple(sorted(line[1:3])): value(line[3]) for line in words if line[0][0].lower() == "r"}
-    coils = [line for line in words if line[0][0].lower() == "l"]
+    coils = [line for line in words if line[0][0].lower() == "l" and "wire_scale" not in line[3]]
     assert coils
     for coil in coils:
         tail = coil[2]
@@ -76,7 +76,7 @@ def test_no_multiplier_on_own_subcircuits():
                     assert not any(word.lower().startswith("m=") for word in words), f"{path.name}: {words[0]}"
 
 
-def test_top_connects_the_four_blocks():
+def test_top_connects_the_five_blocks():
     words = elements((ROOT / "circuit" / "pa60.sp").read_text())
     used = sorted(line[-1] for line in words if line[0].startswith("x"))
     assert used == sorted(BLOCKS)
@@ -99,3 +99,34 @@ def test_top_holds_the_ground_return_scaled_by_wire_scale():
     assert len(coils) == 1 and "*wire_scale}" in coils[0][3]
     assert coils[0][1] == "core_gnd"
     assert any(line[0].startswith("r") and line[2] == "gnd" and line[1] == coils[0][2] for line in elements(text))
+
+
+# an estimated line in the output match carries its own sheet resistance and scales with wire_scale
+def test_output_lines_are_wiring_estimates():
+    words = elements((ROOT / "circuit" / "match_out.sp").read_text())
+    lines = [line for line in words if line[0][0].lower() == "l" and "wire_scale" in line[3]]
+    assert len(lines) == 8
+    resistors = {line[1]: value(line[3]) for line in words if line[0][0].lower() == "r"}
+    for line in lines:
+        assert re.fullmatch(r"\{[\d.]+p\*wire_scale\}", line[3]), line[0]
+        assert 0 < resistors[line[2]] < 0.5, line[0]
+
+
+# the feedback must leave the CE bases' dc level alone: no dc path from the output to a base row
+def test_feedback_blocks_dc():
+    words = elements((ROOT / "circuit" / "feedback.sp").read_text())
+    ports = re.search(r"(?im)^\.subckt feedback (.*)$", (ROOT / "circuit" / "feedback.sp").read_text())[1].split()
+    assert ports[:3] == ["rfout", "base_lower", "base_upper"]
+    reached, frontier = {"rfout"}, ["rfout"]
+    while frontier:
+        node = frontier.pop()
+        for line in words:
+            model = [word for word in line if "=" not in word][-1].lower()
+            if model == "cap_cmim" or node not in line[1:3]:
+                continue
+            for other in line[1:3]:
+                if other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+    assert not reached & {"base_lower", "base_upper"}
+    assert sum(1 for line in words if "cap_cmim" in line) == 2

@@ -154,3 +154,49 @@ def test_other_failures_and_a_third_stall_are_not_retried(monkeypatch, tmp_path)
     assert isinstance(result, ValueError) and len(simulator.calls) == 1
     simulator, point, result, _, _ = retry(monkeypatch, tmp_path, ["timestep too small"] * 3)
     assert isinstance(result, ValueError) and len(simulator.calls) == 3 and point.retries == 3
+
+
+def base_core():
+    cells = [array.Cell("xcb1", "CB", 0, 0), array.Cell("xcb2", "CB", 7, 0), array.Cell("xcb3", "CB", 14, 0),
+             array.Cell("xce1", "CE", 0, 7.5)]
+    paths = ["xdut.xbias.xq1"] + [f"xdut.xcore.{c.name}" for c in cells]
+    return sharing.Core(cells=cells, paths=paths, rth=np.full(5, 11352.0), core=[1, 2, 3, 4], names={},
+                        view="schematic", resistance=np.zeros((4, 4)))
+
+
+def test_summed_base_current_is_positive_out_of_the_cb_bases():
+    core = base_core()
+    probe = ruggedness.point_probe(core)
+    assert [c for c in probe.columns if c.startswith("ib")] == ["ib1", "ib2", "ib3"]
+    assert "@q.xdut.xcore.xcb2.qnpn13g2[ib]" in probe.saves
+
+    # 20 whole periods at 60 GHz, with a ripple on one base that averages out
+    t = np.linspace(0.0, 20 / spice.F0, 2001)
+    data = {"time": t, "ib1": np.full_like(t, 2e-6), "ib2": np.full_like(t, -5e-6),
+            "ib3": -1e-6 + 3e-6 * np.sin(2 * np.pi * spice.F0 * t)}
+    assert ruggedness.base_out(data, core, t[0], t[-1]) == pytest.approx(4e-6, rel=1e-6)
+    data["ib2"] = np.full_like(t, 1e-6)
+    assert ruggedness.base_out(data, core, t[0], t[-1]) == pytest.approx(-2e-6, rel=1e-6)
+
+
+def test_readme_names_the_largest_reverse_sum():
+    points = [point(1.0, 0, 0, 4.0, 110), point(3.0, 90, 3, 4.6, 120), point(3.0, 180, 3, 4.5, 119)]
+    for p, current in zip(points, (-22e-6, 261e-6, 40e-6)):
+        p.base_out = current
+    line = ruggedness.base_line(points)
+    assert "2 of 3 points" in line and "261.0 uA" in line and "VSWR 3 at 90 deg, +3 dB" in line
+    for p in points:
+        p.base_out = -abs(p.base_out)
+    assert "into the bases at every point, at least 22.0 uA (VSWR 1 at 0 deg, +0 dB)" in ruggedness.base_line(points)
+
+
+def test_points_table_carries_the_base_current(tmp_path):
+    setup, core = setup_and_core(tmp_path)
+    done = point(3.0, 90, 3, 4.6, 120)
+    done.base_out, done.icc, done.dtemp_own, done.passes = 261e-6, 0.077, np.array([6.2, 4.1]), 2
+    failed = ruggedness.Point(4.0, 90, 6, error="timestep too small")
+    start = ruggedness.Start(drive=0.827, rise=np.zeros(3), dtemp=np.zeros(2), digest="", view="schematic")
+    ruggedness.write_points(tmp_path / "points.csv", [done, failed], setup, core, start)
+    header, first, second = [line.split(",") for line in (tmp_path / "points.csv").read_text().splitlines()[1:]]
+    assert len(first) == len(second) == len(header) == len(ruggedness.COLUMNS)
+    assert first[header.index("cb_base_out_ua")] == "261.00" and second[header.index("cb_base_out_ua")] == ""

@@ -183,8 +183,8 @@ def test_changed_capacitor_is_caught():
 def test_drawn_table_matches_the_schematic():
     schematic = (ROOT / "circuit" / "pa_core.sp").read_text()
     devices = [line for line in schematic.splitlines() if line.startswith("x")]
-    extracted = "\n".join([".subckt pa_core base_lower base_upper coll vcc gnd", *devices,
-                           "Cw0 base_lower coll 1e-16", ".ends pa_core"])
+    extracted = "\n".join([".subckt pa_core base_lower base_upper coll1 coll2 coll3 vcc gnd", *devices,
+                           "Cw0 base_lower coll2 1e-16", ".ends pa_core"])
     rows = wired.read_table(ROOT / "layout" / "wiring.csv")
     text = wired.wired_core(schematic, rows, extracted, 1.0)
     assert sum(line.startswith("lw") for line in text.splitlines()) == len(rows)

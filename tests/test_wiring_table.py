@@ -48,7 +48,10 @@ def test_buses_under_one_ohm_to_the_farthest_cell():
     table = rows()
     for port in ("base_lower", "base_upper"):
         assert farthest(table, port, "base_tap") < 1.0
-    assert farthest(table, "coll", "coll_tap") < 1.0
+    # each collector section's strap is under an Ohm, and its risers, each with its own cut stacks, under 6
+    for port in ("coll1", "coll2", "coll3"):
+        assert farthest(table, port, "coll_tap") < 1.0
+        assert farthest(table, port, "xcb") < 6.0
 
 
 def test_farthest_walk_reads_a_chain():

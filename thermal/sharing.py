@@ -138,7 +138,7 @@ def state_probe(core, rf):
     probe = spice.Probe()
     if rf:
         for column, vector in (("emf", "v(emf)"), ("out", "v(rfout)"), ("icc", "i(vicc)"), ("vb2", "v(xdut.xcore.vb2)"),
-                               ("coll", "v(xdut.coll)")):
+                               ("coll", "v(xdut.coll2)")):
             probe.add(column, vector)
     for k, path in enumerate(core.paths):
         probe.add(f"t{k}", array.thermal_node(path))
@@ -506,7 +506,7 @@ def readme(chains, core, setup, cpu, wall):
             f"At OP1dB ({op1['pout_dbm']:.2f} dBm out, {op1['pavs_dbm']:.2f} dBm available) the supply draws "
             f"{1e3 * op1['icc']:.1f} mA, of which the CB collectors carry {1e3 * op1['icb']:.1f} mA. The overhead "
             f"is {100 * (op1['icc'] - op1['icb']) / op1['icc']:.1f} % of the supply: the follower's collectors "
-            f"take {100 * op1['ifol'] / op1['icc']:.1f} %, and the divider, the CE bias and the collector loading "
+            f"take {100 * op1['ifol'] / op1['icc']:.1f} %, and the divider and the CE bias "
             f"{100 * (op1['icc'] - op1['icb'] - op1['ifol']) / op1['icc']:.1f} %. These come from the sweep, "
             "whose 1.5 ns steps leave the temperatures short of settled.",
             "",

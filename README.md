@@ -11,14 +11,15 @@ The node absorbs the reverse base current of weak avalanche, so the CB device sw
 BVcbo while its base moves by a few millivolts.
 
 ```
-                 VCC ──┬───────────────────────────────────┬──────────── VCC
-                       │ rppd divider, 2 diode cells        │ feed coil
-                       │ 16-cell follower                   │ damped cap_cmim decoupling
-          ┌─ lower row base ── CE x15 ── CB x15 ─┐          │
-RFIN ── match_in                                  ├── collector ── match_out ── RFOUT
-          └─ upper row base ── CE x15 ── CB x15 ─┘
-              │ feed      100 fF cap_cmim at each CB base
-              │           └──────────── pa_core (drawn) ────────────┘
+                 VCC ──┬────────────────────────────────────┬──────────────── VCC
+                       │ rppd divider, 2 diode cells         │ three feed coils
+                       │ 16-cell follower                    │ damped cap_cmim decoupling
+          ┌─ lower row base ── CE x15 ── CB x15 ─┐   coll1 ─┤
+RFIN ── match_in                                  ├─ coll2 ─┼─ dc blocks, combiner ── RFOUT
+          └─ upper row base ── CE x15 ── CB x15 ─┘   coll3 ─┘            │
+              │ feed      100 fF cap_cmim at each CB base                 │
+              │           └──── pa_core (drawn), three collector sections ┘
+              └───────────── feedback: 4 fF cap_cmim and rppd to each row ──┘
 IREF ── ce_bias (NMOS copy, x20 pre-mirror, two 1 mA reference cells, NMOS range switch)
 RANGE ──┘
 ```
@@ -34,34 +35,33 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 
 | figure | extracted view (bench, worst, where) | wired view (bench, worst, where) | limit |
 |---|---|---|---|
-| transducer gain at 60 GHz, high range | power_high, 13.3 dB, slow_hot | | at least 8 dB |
-| S21, 57 to 66 GHz, least | sparam, 12.5 dB, slow_hot | wired_sparam, 10.3 dB, slow_hot | at least 8 dB |
-| S11, 57 to 66 GHz, largest | sparam, -9.24 dB, fast_cold | wired_sparam, -9.02 dB, slow_hot | at most -8 dB |
-| S22, 57 to 66 GHz, largest | sparam, -9.07 dB, fast_cold | wired_sparam, -9.07 dB, slow_cold | at most -8 dB |
-| OP1dB at 60 GHz, high range | power_high, 10.0 dBm, slow_hot | wired_power, 9.77 dBm, slow_hot | at least 8 dBm |
-| PAE at OP1dB, high range | power_high, **7.93 %, missed**, slow_hot | wired_power, **8.15 %, missed**, slow_hot | at least 10 % |
-| mu, 1 to 120 GHz | sparam, 1.0269 both ranges, slow_hot 2.85 V | wired_sparam at twice the table, 1.0251, slow_hot | above 1 |
+| transducer gain at 60 GHz, high range | power_high, 12.3 dB, slow_hot | | at least 8 dB |
+| S21, 57 to 66 GHz, least | sparam, 11.7 dB, slow_hot | wired_sparam, 11.1 dB, slow_hot | at least 8 dB |
+| S11, 57 to 66 GHz, largest | sparam, -9.78 dB, fast_cold | wired_sparam, -8.60 dB, fast_cold | at most -8 dB |
+| S22, 57 to 66 GHz, largest | sparam, -8.70 dB, slow_cold | wired_sparam, -8.39 dB, fast_hot | at most -8 dB |
+| OP1dB at 60 GHz, high range | power_high, 11.3 dBm, slow_cold | wired_power, 11.3 dBm, slow_cold | at least 8 dBm |
+| PAE at OP1dB, high range | power_high, 10.19 %, slow_hot | wired_power, 10.43 %, slow_hot | at least 10 % |
+| mu, 1 to 120 GHz | sparam, 1.0158 low range, fast_cold 2.85 V | wired_sparam at twice the table, 1.0039, fast_cold | above 1 |
 | bias loop phase margin, both ranges | bias_loop, 52.1 deg, fast_hot | not run | at least 45 deg |
-| transducer gain at 60 GHz, low range | power_low, 10.6 dB, slow_hot | not run | at least 5 dB |
-| OP1dB at 60 GHz, low range | power_low, 6.12 dBm, slow_cold | not run | at least 3 dBm |
-| VB2 shift, idle to 2 dB compression | power_high, 14.0 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
-| idle DC power, high range | dc, 122.6 mW, tt sample 4 | not run | at most 180 mW |
-| low-range over high-range DC power | dc, 0.635, tt sample 7 | not run | at most 0.65 |
-| core current, high and low range | dc, 27.6 to 33.7 mA and 15.2 to 17.5 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
-| model against transistors, gain up to 1 dB compression | model, 0.35 dB, tt | | at most 0.5 dB |
-| model small-signal gain, high range | model, 13.3 dB, slow_hot | | at least 8 dB |
-| model OP1dB, high range | model, 9.99 dBm, slow_cold | | at least 8 dBm |
-| Psat and peak PAE, model (stretch) | model, 16.3 dBm and **16.8 %**, tt | | 14 dBm, 20 % |
+| transducer gain at 60 GHz, low range | power_low, 10.1 dB, slow_hot | not run | at least 5 dB |
+| OP1dB at 60 GHz, low range | power_low, 8.41 dBm, slow_cold | not run | at least 3 dBm |
+| VB2 shift, idle to 2 dB compression | power_high, 10.3 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
+| idle DC power, high range | dc, 120.7 mW, tt sample 4 | not run | at most 180 mW |
+| low-range over high-range DC power | dc, 0.636, tt sample 7 | not run | at most 0.65 |
+| core current, high and low range | dc, 27.1 to 33.2 mA and 14.9 to 17.2 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
+| ringing after power-up, no drive | powerup, 0.0085 mV at RFOUT, fast_cold | not run | at most 1 mV |
+| model against transistors, gain up to 1 dB compression | model, 0.27 dB, fast_hot | | at most 0.5 dB |
+| model small-signal gain, high range | model, 12.2 dB, slow_hot | | at least 8 dB |
+| model OP1dB, high range | model, 11.2 dBm, slow_cold | | at least 8 dBm |
+| Psat and peak PAE, model (stretch) | model, 17.6 dBm and 20.9 %, tt | | 14 dBm, 20 % |
 
-Figures come from `make release` on this design (`runs/release/`, `signoff run signoff/pa60.toml
---release`, extracted core, or the wired view of `bench/wired.py`), whose specification rows took 1123 s
-and faults 383 s on 8 cores; `.ci/run` makes the same run without the release bars. PAE at OP1dB misses in
-both views and stands in `signoff/pending`. The peak-PAE stretch row misses too and gates nothing. All four
-faults are caught, and pa_core reads SIGNOFF PASS. The clean-clone `.ci/run` of the revision before this
-text took 1670 s on 8 cores (specification rows 1184 s, faults 425 s) and gave the same figures. The power
-figures come from 1 ns drive steps at an ngspice reltol of 1e-4; the tighter tolerance took PAE at OP1dB
-at slow_hot from 8.05 % to 7.95 % and the shorter steps to 7.93 % (design failures, "Newton tolerance
-drifting the power sweep").
+Figures come from a whole `signoff run signoff/pa60.toml` on this design (extracted core, or the wired
+view of `bench/wired.py`), whose specification rows took 698 s and faults 242 s on 8 cores, with other
+records running beside it; `.ci/run` makes the same run. Every row is met, and all four faults are
+caught. pa_core reads SIGNOFF PASS. Ten mismatch samples of the power sweep at slow_hot (`make mismatch`)
+read PAE at OP1dB of 9.93 to 10.40 %, so the margin on that row is open in `signoff/pending`. `make release` was not rerun on this design, so `runs/release/` still
+holds the run of the centre-fed core. The power figures come from 1 ns drive steps at an ngspice reltol of
+1e-4 (design failures, "Newton tolerance drifting the power sweep").
 
 ## Layout
 
@@ -74,8 +74,10 @@ constant of the script (`CASCODES`). Each row's CE base bus is a Metal2 to Metal
 under its ground strap. It is fed at the row's middle column from a base port of its own, a TopMetal1
 island just outside the ground strap, 2.8 pH from the bus and 0.58 Ohm from the farthest CE branch. The
 input match joins the two ports, because a feed across the array put tens of pH in series with a base
-of about 1 Ohm (see the design failures). The collector leaves the middle of its strap over the upper
-row as a TopMetal2 exit 24 um wide (5.8 pH), 0.19 Ohm from the farthest CB riser.
+of about 1 Ohm (see the design failures). The collector strap is cut into three sections of five columns,
+each with its port (coll1, coll2, coll3) on the strap at its middle column, where the output network's
+feed coil and dc block of that section join. A section's port is 4.9 Ohm from its farthest CB collector,
+most of it in the riser's cut stacks, which are as wide as the cell's collector pin.
 
 Each CB cell carries its own 100 fF decoupling unit whose bottom plate is tied on Metal5 to the emitter
 stack of the CE cell below it. The follower, divider, diode cells, pull-down and the 1 pF follower-base
@@ -83,15 +85,16 @@ capacitor sit in the middle band. The cell pitch of 11.3 um keeps the heating th
 receives from the other 59 cells at 1.84 kK/W, 16 % of its own rth. `signoff/pa_core.toml` holds the
 core's DRC, LVS and one row on the core alone, and the layout fault (one unit's ground tie left open).
 
-The extracted wiring capacitance is 93 fF on each base row, 87 fF on the collector and 89 fF on the CB
-emitter. The wide base buses carry most of the base's share.
+The extracted wiring capacitance is 93 fF on each base row, 106 fF on the three collector sections
+together and 90 fF on the CB emitter. The wide base buses carry most of the base's share, and the risers
+about 30 fF of the collector's, against 13 Ohm a riser before they were widened.
 
 ## Wired view
 
 At 60 GHz every path that carries RF current is a circuit element, and capacitance extraction merges
 each net into one node. The layout script therefore writes `layout/wiring.csv` (generated, committed
 with its generator), with a row for every such path: each CE base's landing and neck, the base buses
-and their port drops, each CB riser, the collector strap and its exit, each decoupling unit's loop, the
+and their port drops, each CB riser, the strap of each collector section, each decoupling unit's loop, the
 CB base strap and the VB2 hub, the follower and pull-down feeds, the decoupling ties, the emitter stacks
 and the ground straps. Each row gives the path's net, ends, layers, drawn length, width and area, its
 resistance from the kit's typical sheet and cut resistance, and its inductance from L' = mu0 h / (w + 2 h),
@@ -106,22 +109,24 @@ capacitor is grounded. A net with no paths keeps its own node. Each run checks t
 between every pair of nets equals the extraction's. The wired view is the design's prediction of
 silicon, and the extracted view is what the locked rows judge. `make margins` records mu to 300 GHz in
 the wired view with every inductance of the table and the ground return scaled from 0 to 4
-(`runs/margins/values.txt`).
+(`runs/margins/values.txt`): its least is 1.004, at fast_cold.
 
-The matches were fitted by `make fit`: `bench/core_sparam.py` measures the core as a five-port (both base
-rows, collector, supply and bias feed) at every corner in both views, and `fit/matches.py` searches the
-element values for the largest share of the collector's 60 GHz power reaching the load, with S11 and S22
-of at most -9 dB in both views at every corner, S21 of at least 9 dB and at least 42 Ohm presented to the
-collector. `runs/fit/values.txt` keeps the values and each element's share: 51.1 % reaches the load, and
-the feed coil takes 27.3 %, the series coil 12.8 %, the pad coil 5.4 %, the loading and the pad resistor
-3.2 %. No other order of the network holds S22 in both views with more (see the design failures).
+The matches were fitted by `make fit`: `bench/core_sparam.py` measures the core as a seven-port (both
+base rows, the three collector sections, supply and bias feed) at every corner and at the four crossings in
+both views, and `fit/matches.py` searches the element values for the largest share of the collectors' 60 GHz
+power reaching the load, with S11 and S22 of at most -8.5 dB in both views at all nine, S21 of at least
+9 dB and at least 38 Ohm presented to the three collectors together. The three feed coils are one value,
+and the centre section's dc block has the reactance of an outer one plus its combiner line, so each
+section sees the same load. `runs/fit/values.txt` keeps the values and each element's share at 60 GHz:
+64.7 % reaches the load, and the feed coils take 27.7 %, the feedback 3.1 %, the pad resistor 2.1 % and
+the lines and dc blocks 2.5 %.
 
-`make views` (`runs/views/`) reads the core's Y-parameters at 60 GHz at slow_hot in both views, and in the
-wired view with each group of wiring rows taken out in turn. The extracted collector is 172 fF and the wired
-one 228 fF; taking out only the inductance of the collector path (the CB risers, the strap and its exit,
-about 10 pH in all) brings the wired collector back to 170.5 fF. The two views therefore want different
-coils and loads at the collector, and a match that holds S22 in both is a compromise (design failures,
-"Presented load pulling the two views apart").
+`make views` (`runs/views/`) reads the core's Y-parameters at 60 GHz with the three sections driven
+together, at every corner in both views, and at slow_hot in the wired view with each group of wiring rows
+taken out in turn. The wired collector lies within 1.4 % of the extracted one at every corner (190.5 fF
+against 188.0 fF at slow_hot), so one network serves both views. The centre-fed strap of the drawing
+before put about 10 pH between the devices and the match's join and read 228 fF against 172 fF (design
+failures, "Collector split into sections for one collector node").
 
 ## Operating point and compression
 
@@ -132,25 +137,24 @@ slow_hot. At OP1dB the collector trough reaches VB2 and the collector's fundamen
 the core's DC current, so the stage is at its knee and its class-A current limit together, and the CE base
 level moves by only 3 mV (the ballast of the CE bias is 40 Ohm for that). `make thermal` settles every
 cell's thermal node at 2 dB compression at fast_hot and 3.15 V with the heating of its neighbours: the
-hottest CB junction is 111.6 C there (1.92 mW a cell) and 117.2 C at idle, within the model's 125 C. The
-CB bases draw no reverse current on average at that point, against a 5.3 mA pull-down, and the overhead
-(follower, divider and CE bias) is 12.6 % of the supply at OP1dB, over the plan's 12 % (open in the
-pending list). `make ruggedness` drives the amplifier
-at fast_hot and 3.15 V into loads of VSWR up to 4 at four phases. At the drive of 2 dB compression every
-load up to VSWR 4 keeps the junction within 125 C, at 3 dB more drive loads up to VSWR 3 do, and at 6 dB
-more drive even 50 Ohm takes the hottest junction to 128 C. The CB collector-base peak reaches at most 4.86 V,
-under the model's 5.1 V.
+hottest CB junction is 118.1 C there (2.44 mW a cell, 17.2 dBm out) and 117.5 C at idle, within the model's
+125 C. The CB bases push 88 uA out on the sum at that point, against a 5.0 mA pull-down, and the overhead
+(follower, divider and CE bias) is 11.5 % of the supply at OP1dB, within the plan's 12 %. `make ruggedness`
+drives the amplifier at fast_hot and 3.15 V into loads of VSWR up to 4 at four phases. At the drive of
+2 dB compression the junction stays within 125 C up to VSWR 1.5 at every phase (VSWR 4 at 0, 90 and 270
+degrees, 2 at 180 degrees), and at 3 dB more drive even 50 Ohm takes it past 125 C, because the sectioned
+core delivers 1.4 dB more at 2 dB compression than the drawing before. The CB collector-base peak reaches
+at most 4.81 V, under the model's 5.1 V. The summed reverse base current of the CB cells is at most 737 uA
+within VSWR 3 and 3 dB over 2 dB compression, so a pull-down of about 2.2 mA would hold three times it;
+the drawn 5 mA stays for now (pending list).
 
-`make loadpull` (`runs/loadpull/`) loads the collector of the wired core with a lumped Q = 10 tuner in
-place of the output match at tt, slow_hot and fast_hot, 37 loads a corner. At slow_hot the best PAE at
-OP1dB is 14.2 % with 12.3 dBm, at 23.7 Ohm in parallel at the collector with the feed coil, and no load
-of the grid holds S22 to -8 dB with the tuner as the match. `make loadpull-extracted` (`runs/loadpull_extracted/`) does the
-same on the extracted core at slow_hot: its best is 12.0 % with 11.73 dBm at 35.2 Ohm, with the loads within
-one point between 32 and 41 Ohm. Networks fitted to present 25 and 32 Ohm with
-S11 and S22 at -9 dB raise PAE at OP1dB at slow_hot in the wired view to 9.78 and 9.51 % but lower it in
-the extracted view to 5.90 and 7.12 %, so the 42 Ohm network stays (design failures, "Presented load
-pulling the two views apart"). These are `power_high` and `wired_power` runs at slow_hot on trial copies
-of the matches, not the landed design, made with the testbenches' earlier reltol of 1e-3 and 1.5 ns steps.
+The load-pull records (`make loadpull`, `make loadpull-extracted`) give each collector section its own feed
+path and its own copy of the Q = 10 tuner at three times the grid's load. They were not rerun on the
+sectioned core: `runs/loadpull/` and `runs/loadpull_extracted/` still hold the centre-fed core's sweeps
+(best PAE at OP1dB at slow_hot 14.2 % at 23.7 Ohm wired and 12.0 % at 35.2 Ohm extracted), and four grid
+points tried on the sectioned core read at most 7.3 %, because the grid was centred for the earlier
+collector. The landed network presents 38 Ohm, chosen from the power testbenches at slow_hot (design
+failures, "Collector split into sections for one collector node").
 
 ## Use
 
@@ -165,8 +169,8 @@ of the matches, not the landed design, made with the testbenches' earlier reltol
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |
 | `make margins` | records mu to 300 GHz in the wired view with the wiring table scaled 0 to 4 in `runs/margins/` |
-| `make fit` | measures the core's five-port data at every corner in both views and fits the match values for efficiency (`runs/fit/values.txt`) |
-| `make views` | records the core's collector and base admittance at 60 GHz at slow_hot in both views and with each group of wiring rows taken out, in `runs/views/` |
+| `make fit` | measures the core's seven-port data at every corner and crossing in both views and fits the match values for efficiency (`runs/fit/values.txt`) |
+| `make views` | records the core's collector and base admittance at 60 GHz in both views at every corner, and at slow_hot with each group of wiring rows taken out, in `runs/views/` |
 | `make compression` | records the gain of each stage, the DC levels and the headroom against drive at slow_hot in `runs/compression/` |
 | `make mismatch` | records OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot in `runs/mismatch/` |
 | `make crossings` | records the shortest testbenches at the crossings of the specification's ranges in `runs/crossings/` |
@@ -195,10 +199,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 | block | file | contents |
 |---|---|---|
-| core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
+| core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, the collectors in three sections of ten cells with a port each, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
 | CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 40 Ohm ballast; the reference loop is brought out as two ports |
 | input match | `circuit/match_in.sp` | shunt coil at the pad, then one branch a core row: series cap_cmim and shunt coil to the RF-grounded bias feed |
-| output match | `circuit/match_out.sp` | collector feed coil, 2.7 kOhm loading, series cap_cmim and coil, shunt cap_cmim, coil and 1.5 kOhm at the pad, damped supply decoupling |
+| output match | `circuit/match_out.sp` | a feed line and feed coil and a block line and cap_cmim dc block for each collector section, the combiner lines, 1.5 kOhm at the pad, damped supply decoupling |
+| feedback | `circuit/feedback.sp` | one branch to each CE base row from RFOUT, a 4 fF cap_cmim and a 295 Ohm rppd |
 | top | `circuit/pa60.sp` | connects the blocks, joins the bias loop, and holds the core's ground return (`wire_scale`) |
 | model | `model/pa60.va` | Verilog-A model for system simulation: Rapp AM-AM on a mean-square envelope, supply current Iq + kdc A_out, one parameter set a range |
 

@@ -4,8 +4,8 @@
 |---|---|---|
 | `cpu_seconds.csv` | `make cpu` | CPU seconds of each testbench at tt on one core, summed over the runs that `signoff sim` makes there, with the extracted core |
 | `release/` | `make release` | the log and verdict of `signoff run --release` on each configuration |
-| `fit/values.txt` | `make fit` | the match values fitted from the core's five-port data in both views, with each element's share of the collector power |
-| `views/` | `make views` | the core's collector and base admittance at 60 GHz at slow_hot in both views, and in the wired view with each group of wiring rows taken out |
+| `fit/values.txt` | `make fit` | the match values fitted from the core's seven-port data in both views at every corner and crossing, with each element's share of the collector power |
+| `views/` | `make views` | the collector of both views at every corner, and at slow_hot the core's collector and base admittance in the wired view with each group of wiring rows taken out; `tests/test_views.py` reads its agreement table |
 | `compression/` | `make compression` | the gain of each stage, the DC levels and the headroom against drive at slow_hot, see its README |
 | `mismatch/` | `make mismatch` | OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot |
 | `crossings/` | `make crossings` | sparam, dc and bias_loop at fast_hot with 2.85 V, slow_cold with 3.15 V, and the passives' corners against the transistors' |
@@ -15,9 +15,9 @@
 | `loadpull/` | `make loadpull` | the collector load-pull of the wired core over a lumped Q = 10 tuner at tt, slow_hot and fast_hot, see its README |
 | `loadpull_extracted/` | `make loadpull-extracted` | the same load-pull on the extracted core at slow_hot, see its README |
 
-Each record target also keeps signoff's log with its exit status (`sim.log`). Every record is of the
-landed design. The release, cpu, views, compression, mismatch, crossings and margins records were made with
-the testbenches as they stand (ngspice reltol 1e-4 and 1 ns drive steps). The fit record's five-port data
-were measured at ngspice's default reltol of 1e-3; they are small-signal data, which that tolerance does not
-move (`make views` at 1e-4 reads the extracted collector's capacitance and loss within 0.2 % of them). The thermal, ruggedness and
-load-pull records run their own decks, which already set reltol 1e-4 with Gear integration.
+Each record target also keeps signoff's log with its exit status (`sim.log`). The fit, views, crossings,
+compression, margins, mismatch, thermal and ruggedness records are of the landed design with the
+collector in three sections, made with the testbenches as they stand (ngspice reltol 1e-4 and 1 ns drive
+steps). The release, cpu and load-pull records are of the centre-fed core before it and were not rerun
+(pending list). The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
+with Gear integration.

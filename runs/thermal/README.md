@@ -10,25 +10,25 @@ W/m/K at 300 K scaled as (300/T)^1.3 and taken at the ambient temperature (117.6
 
 ## At 2 dB compression
 
-The drive is 0.83 dBm available at 60 GHz, where the power testbench's sweep falls 2 dB below its small-signal
-gain of 16.88 dB. At the settled temperatures the gain is 14.94 dB, the output 15.77 dBm and the supply
-current 70.4 mA.
+The drive is 3.77 dBm available at 60 GHz, where the power testbench's sweep falls 2 dB below its small-signal
+gain of 15.37 dB. At the settled temperatures the gain is 13.42 dB, the output 17.19 dBm and the supply
+current 78.2 mA.
 
 | cell | P | self rise | dtemp | junction |
 |---|---|---|---|---|
-| hottest CB, xcb8 | 1.919 mW | 22.04 K | 4.59 K | 111.63 C |
-| hottest CE, xce8 | 1.669 mW | 19.01 K | 4.30 K | 108.31 C |
+| hottest CB, xcb11 | 2.439 mW | 27.97 K | 5.12 K | 118.09 C |
+| hottest CE, xce8 | 1.851 mW | 21.07 K | 4.98 K | 111.05 C |
 
-0 of 30 CB cells lie above the model's 125 C. At idle the hottest CB junction is 117.20 C (xcb8, 2.448 mW), so
-the CB cells run hotter at idle than at 2 dB compression.
+0 of 30 CB cells lie above the model's 125 C. At idle the hottest CB junction is 117.52 C (xcb8, 2.474 mW), so
+the CB cells run cooler at idle than at 2 dB compression.
 
 | budget | value | where | limit |
 |---|---|---|---|
-| CB dissipation, largest | 1.919 mW | xcb8 | about 3 mW |
-| CB heating by the neighbours, largest | 4.59 K | xcb8 | about 6 K |
-| reverse base current of the CB cells, sum | -22.4 uA | all 30 | |
-| reverse base current of one CB cell, largest | -0.61 uA | xcb8 | |
-| pull-down current over the summed reverse base current | not defined (the net base current flows in) | 5.31 mA pull-down | at least 3 |
+| CB dissipation, largest | 2.439 mW | xcb11 | about 3 mW |
+| CB heating by the neighbours, largest | 5.28 K | xcb23 | about 6 K |
+| reverse base current of the CB cells, sum | 86.7 uA | all 30 | |
+| reverse base current of one CB cell, largest | 4.02 uA | xcb8 | |
+| pull-down current over the summed reverse base current | 57.7 | 5.00 mA pull-down | at least 3 |
 
 A reverse base current is the current out of a CB base, averaged over the window, and a negative value flows
 in. The pull-down current is what the follower's emitters and the CB bases push into VB2. `fast_hot_p2db.csv`
@@ -37,10 +37,9 @@ heating rise, `dtemp` and junction temperature, and the amplifier's other npn13G
 
 ## Supply overhead at OP1dB
 
-At OP1dB (14.79 dBm out, -1.10 dBm available) the supply draws 61.7 mA, of which the CB collectors carry 53.9
-mA. The overhead is 12.6 % of the supply: the follower's collectors take 7.4 %, and the divider, the CE bias
-and the collector loading 5.2 %. These come from the sweep, whose 1.5 ns steps leave the temperatures short of
-settled.
+At OP1dB (16.28 dBm out, 1.91 dBm available) the supply draws 67.9 mA, of which the CB collectors carry 60.1
+mA. The overhead is 11.5 % of the supply: the follower's collectors take 6.7 %, and the divider and the CE
+bias 4.8 %. These come from the sweep, whose 1.5 ns steps leave the temperatures short of settled.
 
 ## Settling
 
@@ -56,13 +55,13 @@ last pass.
 
 | pass | held | largest dtemp | change | gain | CPU |
 |---|---|---|---|---|---|
-| 0 | no, from idle | 0.000 K |  | 14.88 dB | 39 s |
-| 1 | yes | 4.684 K | 0.823 K | 14.94 dB | 39 s |
-| 2 | yes | 4.852 K | 0.136 K | 14.94 dB | 41 s |
-| 3 | yes | 4.867 K | 0.012 K | 14.94 dB | 42 s |
+| 0 | no, from idle | 0.000 K |  | 13.38 dB | 43 s |
+| 1 | yes | 5.420 K | 1.144 K | 13.42 dB | 44 s |
+| 2 | yes | 5.605 K | 0.153 K | 13.42 dB | 40 s |
+| 3 | yes | 5.619 K | 0.021 K | 13.42 dB | 40 s |
 
-A dwell of 45 ns from idle at the same drive and `dtemp` ends, over its last 2 ns, within 0.159 K of the
-settled value of every cell (largest at xce1, 18.652 K against 18.810 K). Because a dwell approaches from
+A dwell of 45 ns from idle at the same drive and `dtemp` ends, over its last 2 ns, within 0.214 K of the
+settled value of every cell (largest at xce16, 20.638 K against 20.851 K). Because a dwell approaches from
 idle, it is still short of settled by a small fraction of the change since idle.
 
 ## Idle
@@ -75,15 +74,15 @@ dtemp) / (1 + s Rth P) for a change that they share. At 85 C, Vt is 30.9 mV.
 
 | cell | P | Ic | self rise Rth P | dtemp | s | open-loop | loop gain | with neighbours |
 |---|---|---|---|---|---|---|---|---|
-| xcb8 | 2.45 mW | 1.150 mA | 27.8 K | 4.41 K | 1.84 %/K | 1.22 %/K | 0.34 | 0.39 |
-| xce8 | 1.09 mW | 1.138 mA | 12.4 K | 4.28 K | 1.50 %/K | 1.26 %/K | 0.16 | 0.21 |
+| xcb8 | 2.47 mW | 1.151 mA | 28.1 K | 4.43 K | 1.85 %/K | 1.22 %/K | 0.34 | 0.40 |
+| xce8 | 1.09 mW | 1.138 mA | 12.4 K | 4.30 K | 1.49 %/K | 1.26 %/K | 0.16 | 0.21 |
 
 The share is the largest and the smallest cell current of a row as a fraction of the row's mean.
 
 | state | CB largest | CB smallest | CE largest | CE smallest | mean CB current | largest dtemp | hottest junction |
 |---|---|---|---|---|---|---|---|
-| idle | 1.009 | 0.981 | 1.006 | 0.987 | 1.139 mA | 4.85 K | 117.2 C |
-| 2 dB compression | 1.003 | 0.994 | 1.024 | 0.973 | 2.075 mA | 4.87 K | 111.6 C |
+| idle | 1.009 | 0.980 | 1.006 | 0.987 | 1.141 mA | 4.88 K | 117.5 C |
+| 2 dB compression | 1.019 | 0.973 | 1.003 | 0.994 | 2.341 mA | 5.62 K | 118.1 C |
 
 ## Run
 
@@ -94,6 +93,6 @@ mismatch. The idle state is a 20 ns transient without RF, averaged over its last
 stop below 0.1 K of change. The 2 dB compression drive comes from the power testbench's sweep (19 steps of 1.5
 ns after 1 ns of idle) with self-heating alone.
 
-The bench took 713 CPU seconds and 11.7 minutes, at most two ngspice processes at once: 695 s for the
-compressed state with its sweep and checks, 11 s for the idle state with its sensitivity runs.
+The bench took 623 CPU seconds and 11.6 minutes, at most two ngspice processes at once: 612 s for the
+compressed state with its sweep and checks, 7 s for the idle state with its sensitivity runs.
 `cpu_seconds.csv` holds the CPU time of the whole `make thermal`.
