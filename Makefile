@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam power_high power_low dc bias_loop wired_sparam wired_power model
+BENCHES := sparam power_high power_low dc bias_loop powerup wired_sparam wired_power model
 
 .PHONY: all osdi typical check test signoff release loadpull loadpull-extracted cpu margins mismatch crossings thermal ruggedness compression datasheet touchstone fit views
 

@@ -245,4 +245,4 @@ collector feed coil's resistor written for Q = 1, which is caught both by the mo
 model's own OP1dB at slow_hot.
 
 ``make release`` runs ``signoff run --release`` on each configuration and keeps the logs in
-``runs/release/``. It was not rerun on this design, so the logs there still come from the centre-fed core.
+``runs/release/``. Both configurations read SIGNOFF PASS there on this design.

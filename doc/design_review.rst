@@ -212,8 +212,8 @@ run that covers it. "State" says what the project shows today.
        loading resistor only at the size that the ratio needs. The refit on the redrawn core holds S22 in
        both views with 233 Ohm of loading.
      - ``s22`` and ``wired_s22`` at every corner; ``make crossings``
-     - covered: ``make fit`` holds S22 at -9 dB in both views with 2.8 kOhm of loading and records
-       each element's share of the collector power
+     - covered: the sectioned core needs no loading; 4 fF of capacitive feedback to the CE bases holds S22
+       at -8.5 dB in both views, and ``make fit`` records each element's share of the collector power
    * - X3
      - Overhead within 8 % of the supply leaves a follower pull-down of 1.5 to 2.4 mA against 1.3 to 1.7 mA
        of reverse base current, and the VB2 budget then exceeds 30 mV.
@@ -222,10 +222,10 @@ run that covers it. "State" says what the project shows today.
        scaled with the CB cells.
      - ``cb_base_shift`` at every corner; ``make thermal`` prints the CB cells' reverse base current at
        2 dB compression at fast_hot and 3.15 V
-     - open: at 2 dB compression at fast_hot and 3.15 V the CB bases draw 22 uA of forward current on
-       average and no reverse current, against the 5.3 mA pull-down, so the VB2 shift holds; the overhead
-       is 12.6 % of the supply at OP1dB against 12 % (``overhead_budget`` in the pending list). A smaller
-       pull-down needs a redraw of the core, and it would not bring PAE at OP1dB to 10 %
+     - open: on the sectioned core the CB bases push 88 uA out at 2 dB compression at fast_hot and 3.15 V and at
+       most 737 uA within VSWR 3 and 3 dB more drive (``make ruggedness``), against the 5.0 mA pull-down; the
+       overhead is 11.5 % of the supply at OP1dB, within 12 %, and a pull-down of about 2.2 mA is open
+       (``pulldown_resize`` in the pending list)
    * - X4
      - The first thermal run put 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
        reaches only three quarters of one cell's 11 ns rise.

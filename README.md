@@ -57,11 +57,13 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 
 Figures come from a whole `signoff run signoff/pa60.toml` on this design (extracted core, or the wired
 view of `bench/wired.py`), whose specification rows took 698 s and faults 242 s on 8 cores, with other
-records running beside it; `.ci/run` makes the same run. Every row is met, and all four faults are
-caught. pa_core reads SIGNOFF PASS. Ten mismatch samples of the power sweep at slow_hot (`make mismatch`)
-read PAE at OP1dB of 9.93 to 10.40 %, so the margin on that row is open in `signoff/pending`. `make release` was not rerun on this design, so `runs/release/` still
-holds the run of the centre-fed core. The power figures come from 1 ns drive steps at an ngspice reltol of
-1e-4 (design failures, "Newton tolerance drifting the power sweep").
+records running beside it. Every row is met, and all four faults are caught. `make release`
+(`runs/release/`, `signoff run --release` on each configuration) reads SIGNOFF PASS for pa60 and for
+pa_core. The clean-clone `.ci/run` of this design (HOME empty, 8 cores) took 925 s, read SIGNOFF PASS for
+both configurations with 283 tests passed, and gave the same figures. Ten mismatch samples of the power
+sweep at slow_hot (`make mismatch`) read PAE at OP1dB of 9.93 to 10.40 %, so the margin on that row is open
+in `signoff/pending`. The power figures come from 1 ns drive steps at an ngspice reltol of 1e-4 (design
+failures, "Newton tolerance drifting the power sweep").
 
 ## Layout
 

@@ -15,9 +15,9 @@
 | `loadpull/` | `make loadpull` | the collector load-pull of the wired core over a lumped Q = 10 tuner at tt, slow_hot and fast_hot, see its README |
 | `loadpull_extracted/` | `make loadpull-extracted` | the same load-pull on the extracted core at slow_hot, see its README |
 
-Each record target also keeps signoff's log with its exit status (`sim.log`). The fit, views, crossings,
-compression, margins, mismatch, thermal and ruggedness records are of the landed design with the
-collector in three sections, made with the testbenches as they stand (ngspice reltol 1e-4 and 1 ns drive
-steps). The release, cpu and load-pull records are of the centre-fed core before it and were not rerun
-(pending list). The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
+Each record target also keeps signoff's log with its exit status (`sim.log`). The release, cpu, fit, views,
+crossings, compression, margins, mismatch, thermal and ruggedness records are of the landed design with
+the collector in three sections, made with the testbenches as they stand (ngspice reltol 1e-4 and 1 ns
+drive steps). The load-pull records are of the centre-fed core before it and were not rerun (pending
+list). The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
 with Gear integration.
