@@ -169,9 +169,10 @@ def read_wrdata(path, points):
 # open, which is the amplifier less its coils
 def two_port(s):
     y = skrf.network.s2y(s, 50)
-    joined = np.concatenate([y[:, :1] + y[:, 1:2], y[:, 2:3] + y[:, 3:4] + y[:, 4:5], y[:, 5:]], axis=1)
-    joined = np.concatenate([joined[:, :, :1] + joined[:, :, 1:2],
-                             joined[:, :, 2:3] + joined[:, :, 3:4] + joined[:, :, 4:5], joined[:, :, 5:]], axis=2)
+    groups = [[0, 1], [PORTS.index(port) for port in COLLECTORS],
+              *[[k] for k, port in enumerate(PORTS) if k > 1 and port not in COLLECTORS]]
+    joined = np.stack([np.stack([y[:, rows][:, :, columns].sum(axis=(1, 2)) for columns in groups], axis=1)
+                       for rows in groups], axis=1)
     inner = joined[:, 2:, 2:]
     reduced = joined[:, :2, :2] - joined[:, :2, 2:] @ np.linalg.solve(inner, joined[:, 2:, :2])
     return skrf.network.y2s(reduced, 50)

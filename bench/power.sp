@@ -22,6 +22,8 @@ xdut rfin rfout vcc 0 iref range pa60
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the centre collector section swings most, so it stands for the CB collector-base peak
+* (3.81 V against 3.56 and 3.48 V on the outer sections in a dwell at fast_hot, 85 C and 3.15 V)
 save v(emf) v(rfout) i(vicc) v(xdut.xcore.vb2) v(xdut.coll2)
 tran 0.4p 20n 0 0.4p
 let emf = v(emf)

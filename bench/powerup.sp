@@ -25,7 +25,9 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(xdut.coll1) v(xdut.coll2) v(xdut.coll3)
 
-* the 2 ps step limit resolves a ringing mode up to about 125 GHz
+* the 2 ps step limit resolves a ringing mode up to about 125 GHz.
+* The supply edge excites the odd mode of the outer sections only through the extracted core's own
+* asymmetry (about 0.03 mV in the first nanoseconds), so the odd row shows decay, not a margin.
 tran 0.5p 16n 0 2p
 let out = v(rfout)
 let odd = v(xdut.coll1) - v(xdut.coll3)

@@ -302,8 +302,9 @@ run that covers it. "State" says what the project shows today.
        corner only.
      - margin on s22
      - Feedback from the output to each CE base row (``feedback.sp``), a 4 fF cap_cmim and a 295 Ohm rppd a
-       branch, fitted with the matches; its parts carry under 2 mA peak (the rppd is rated 1.2 mA/um, SG13G2
-       Process Specification, section 2.8).
+       branch, fitted with the matches. A branch is about 790 Ohm at 60 GHz, so it carries 1.1 mA rms at
+       OP1dB and 2.4 mA rms at 18.5 dBm out, the rating of the 2 um rppd (1.2 mA/um, SG13G2 Process
+       Specification, section 2.8); the amplifier saturates near 18 dBm.
      - ``s22``, ``wired_s22``, ``mu_high``, ``mu_low``, ``wired_mu`` at every corner and supply;
        ``powerup_*``; ``make margins``; ``tests/test_netlists.py`` (no dc path through the feedback)
      - covered: every stability row holds, and ``make margins`` reads mu of 1.004 or more to 300 GHz

@@ -339,6 +339,8 @@ matches (the extracted core and the wired view):
 
 PAE at OP1dB now meets its row at slow_hot in both views with about 0.2 point of margin, against the plan's
 aim of 10.8 %, and ten mismatch samples at slow_hot read 9.93 to 10.40 % (``make mismatch``), two of them
-under 10 %. The sweep shows a soft gain: 12.2 dB small-signal, 11.2 dB at 0 dBm available, because the
+under 10 %. The sections are not loaded exactly alike under drive: in a dwell at 2 dB compression at
+fast_hot, 85 C and 3.15 V the centre section's collector-base peak reads 3.81 V against 3.56 and 3.48 V
+on the outer two, so the power testbench takes the collector-base peak on the centre section. The sweep shows a soft gain: 12.2 dB small-signal, 11.2 dB at 0 dBm available, because the
 supply current rises from 35.8 mA at idle to 43 mA at OP1dB. The follower and the divider take about 4 mA
 of the supply at slow_hot, which a smaller pull-down would give back (see the pending list).

@@ -288,6 +288,11 @@ NODES = ("rfin", "rfout", "base_lower", "base_upper", "coll1", "coll2", "coll3",
          "fline1", "fline2", "fline3", "bline1", "bline2", "bline3", "arm1", "arm3")
 INDEX = {name: k for k, name in enumerate(NODES)}
 CORE = [INDEX[name] for name in PORTS]
+# every element at a collector names it as its first node
+COLLECTOR_NODES = ("coll1", "coll2", "coll3")
+
+# the input match, left out of the output network
+INPUT_ELEMENTS = {"lpad", "cwpad", "xcblka", "xcblkb", "lbasea", "lbaseb", "cwbasea", "cwbaseb"}
 
 
 # Every element outside the core, as (name, first node, second node or None for ground, impedance).
@@ -390,12 +395,11 @@ class Model:
     # and the bases and the supply held at ground: every node voltage, and the network's elements.
     def output_network(self, x):
         omega = 2 * math.pi * F0
-        found = network_elements(self.matches, x, omega, TYPICAL)
-        found = [element for element in found if element[0] not in ("lpad", "cwpad") and not element[0].startswith(
-            ("xcblka", "xcblkb", "lbase", "cwbase"))]
+        found = [element for element in network_elements(self.matches, x, omega, TYPICAL)
+                 if element[0] not in INPUT_ELEMENTS]
         y = assemble(np.zeros((len(NODES), len(NODES)), dtype=complex), found)
         y = to_ground(y, INDEX["rfout"], 1 / Z0)
-        held = [INDEX[name] for name in ("coll1", "coll2", "coll3", "base_lower", "base_upper", "vcc")]
+        held = [INDEX[name] for name in (*COLLECTOR_NODES, "base_lower", "base_upper", "vcc")]
         volts = np.zeros(len(NODES), dtype=complex)
         volts[held[:3]] = 1.0
         free = [k for k in range(len(NODES)) if k not in held and k != INDEX["rfin"] and k != INDEX["feed"]]
@@ -424,12 +428,8 @@ class Model:
     # parallel resistance presented to the three collectors together, the load that the load-pull sets
     def presented_ohm(self, x):
         volts, found = self.output_network(x)
-        current = 0j
-        for _, first, second, impedance in found:
-            for sign, node in ((1, first), (-1, second)):
-                if node in ("coll1", "coll2", "coll3"):
-                    other = second if sign == 1 else first
-                    current += sign * (volts[INDEX[first]] - (0 if second is None else volts[INDEX[second]])) / impedance
+        current = sum((volts[INDEX[first]] - (0 if second is None else volts[INDEX[second]])) / impedance
+                      for _, first, second, impedance in found if first in COLLECTOR_NODES)
         return float(1 / current.real)
 
     def least_gain(self, x):

@@ -17,7 +17,7 @@ import skrf
 
 F0 = 60e9
 PORTS = ("base_lower", "base_upper", "coll1", "coll2", "coll3", "vcc", "feed")
-COLLECTORS = (2, 3, 4)
+COLLECTORS = [k for k, port in enumerate(PORTS) if port.startswith("coll")]
 
 
 def admittance_at(network, f0):

@@ -49,7 +49,7 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 | idle DC power, high range | dc, 120.7 mW, tt sample 4 | not run | at most 180 mW |
 | low-range over high-range DC power | dc, 0.636, tt sample 7 | not run | at most 0.65 |
 | core current, high and low range | dc, 27.1 to 33.2 mA and 14.9 to 17.2 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
-| ringing after power-up, no drive | powerup, 0.0085 mV at RFOUT, fast_cold | not run | at most 1 mV |
+| ringing after power-up, no drive | powerup, 0.0085 mV at RFOUT, fast_cold; the odd mode of the sections is excited only by their asymmetry | not run | at most 1 mV |
 | model against transistors, gain up to 1 dB compression | model, 0.27 dB, fast_hot | | at most 0.5 dB |
 | model small-signal gain, high range | model, 12.2 dB, slow_hot | | at least 8 dB |
 | model OP1dB, high range | model, 11.2 dBm, slow_cold | | at least 8 dBm |
