@@ -99,7 +99,7 @@ xce30 mid base_upper gnd gnd npn13G2 Nx=1
 xcb30 coll3 vb2 mid gnd npn13G2 Nx=1
 xcd30 vb2 gnd cap_cmim w=8.1e-6 l=8.1e-6
 
-* follower, 0.27 mA a cell, vce under 1.5 V at 3.15 V
+* follower, 0.15 mA a cell, vce under 1.5 V at 3.15 V
 xfol1 vcc tap vb2 gnd npn13G2 Nx=1
 xfol2 vcc tap vb2 gnd npn13G2 Nx=1
 xfol3 vcc tap vb2 gnd npn13G2 Nx=1
@@ -124,11 +124,15 @@ xrtop2 top1 tap gnd rppd w=2e-6 l=3.81e-6
 xrbot1 tap bot1 gnd rppd w=2e-6 l=3.81e-6
 xrbot2 bot1 bot2 gnd rppd w=2e-6 l=3.81e-6
 xrbot3 bot2 dio gnd rppd w=2e-6 l=3.81e-6
-xdio1 dio dio dmid gnd npn13G2 Nx=1          ; the two diode cells track the follower and CB vbe
+* the diode cells track the follower and CB vbe. Two chains halve their current density, so the tap falls
+* by 0.8 Vt ln 2 and vb2 holds with the follower at 2.3 mA instead of 4.0 mA
+xdio1 dio dio dmid gnd npn13G2 Nx=1
 xdio2 dmid dmid gnd gnd npn13G2 Nx=1
+xdio3 dio dio dmid2 gnd npn13G2 Nx=1
+xdio4 dmid2 dmid2 gnd gnd npn13G2 Nx=1
 xctap tap gnd cap_cmim w=25.8e-6 l=25.8e-6   ; 1 pF at the follower base
 
 * pull-down
-xrpd vb2 gnd gnd rppd w=4e-6 l=5.85e-6       ; 400 Ohm, 4.2 mA, above the worst reverse base current
+xrpd vb2 gnd gnd rppd w=2.7e-6 l=6.64e-6     ; 670 Ohm, 2.9 mA at fast_hot 3.15 V, four times the largest reverse base current
 
 .ends pa_core

@@ -19,8 +19,8 @@ UNIT_CAP = 8.1
 TAP_CAP = 25.8
 DIVIDER_W = 2.0
 DIVIDER_L = 3.81
-PULLDOWN_W = 4.0
-PULLDOWN_L = 5.85
+PULLDOWN_W = 2.7
+PULLDOWN_L = 6.64
 
 # two cells r apart on the silicon half-space couple through R(r) = 1 / (2 pi k r), k = 148 W/m/K.
 # The cells keep two mirrored rows of pairs 36 um apart, and the feeds lie outside them. At this pitch
@@ -37,12 +37,12 @@ EMITTER_PAD_TOP = 0.9
 EMITTER_FOOT = -0.9
 MIRROR = 18.0
 FOLLOWER_PITCH = 7.05
-FOLLOWER_START = 35.9
+FOLLOWER_START = 47.75
 DIVIDER_PITCH = 2.9
 DIVIDER_START = -1.5
 DIVIDER_BODY = 15.7
-DIODE_START = 16.2
-PULLDOWN_X = 27.8
+DIODE_START = 16.0
+PULLDOWN_X = 41.05
 PULLDOWN_Y = 15.2
 
 # signal wiring
@@ -421,40 +421,50 @@ def draw_driver(layout, top, npn):
     band.box("metal3", -7.6, tap_low, start, tap_high)
     band.box("metal3", min(reach["vcc"]), 22.1, start, 22.5)
 
-    # diodes: xdio1 c = b = dio, e = dmid; xdio2 c = b = dmid, e = gnd
-    first, second = DIODE_START, DIODE_START + FOLLOWER_PITCH
-    for x in (first, second):
-        band.place(npn, x, MIRROR)
-        band.box("metal1", x - 1.7, MIRROR - 1.26, x - 1.3, MIRROR + 1.25)
-        band.box("metal1", x - 1.7, MIRROR - 1.26, x + NPN_BASE[0], MIRROR - 1.02)
-        band.box("metal1", x - 1.7, MIRROR + 1.01, x + NPN_COLLECTOR[0], MIRROR + 1.25)
-    band.box("metal3", min(reach["dio"]), 21.3, first - 1.25, 21.7)
-    band.box("metal2", first - 1.75, MIRROR, first - 1.25, 21.7)
-    band.box("via1", first - 1.595, MIRROR + 0.3, first - 1.405, MIRROR + 0.49)
-    band.box("via2", first - 1.595, 21.405, first - 1.405, 21.595)
-    band.box("metal2", first + NPN_EMITTER[2], MIRROR + NPN_EMITTER[1], second - 1.25, MIRROR + NPN_EMITTER[3])
-    band.box("via1", second - 1.595, MIRROR - 0.4, second - 1.405, MIRROR - 0.21)
-    band.box("via1", second - 1.595, MIRROR + 0.2, second - 1.405, MIRROR + 0.39)
-    emitter = (second + NPN_EMITTER[0], MIRROR + NPN_EMITTER[1], second + NPN_EMITTER[2], MIRROR + NPN_EMITTER[3])
-    band.vias("metal2", *emitter)
-    band.box("metal3", *emitter)
-    band.vias("metal3", *emitter)
-    band.box("metal4", *emitter)
-    band.vias("metal4", *emitter)
-    band.box("metal5", emitter[0], 13.6, emitter[2], emitter[3])
+    # diodes, two chains from dio to ground: xdio1 and xdio2 by dmid, xdio3 and xdio4 by dmid2.
+    # The second chain is strapped on its right, so its middle join runs clear of the first chain.
+    def beside(layer, x, side, near, far, y1, y2):
+        left, right = sorted((x + side * near, x + side * far))
+        band.box(layer, left, y1, right, y2)
 
-    # pull-down: top end to ground, bottom end to the hub's Metal3
+    diodes = [DIODE_START + number * FOLLOWER_PITCH for number in range(4)]
+    for x, side in zip(diodes, (-1, -1, 1, 1)):
+        band.place(npn, x, MIRROR)
+        beside("metal1", x, side, 1.3, 1.7, MIRROR - 1.26, MIRROR + 1.25)
+        beside("metal1", x, side, -NPN_BASE[0], 1.7, MIRROR - 1.26, MIRROR - 1.02)
+        beside("metal1", x, side, -NPN_COLLECTOR[0], 1.7, MIRROR + 1.01, MIRROR + 1.25)
+    for x, side in ((diodes[0], -1), (diodes[3], 1)):
+        beside("metal2", x, side, 1.25, 1.75, MIRROR, 21.7)
+        beside("via1", x, side, 1.405, 1.595, MIRROR + 0.3, MIRROR + 0.49)
+        beside("via2", x, side, 1.405, 1.595, 21.405, 21.595)
+    band.box("metal3", min(reach["dio"]), 21.3, diodes[3] + 1.75, 21.7)
+    for source, sink, side in ((diodes[0], diodes[1], -1), (diodes[3], diodes[2], 1)):
+        beside("metal2", sink, side, 1.25, (source - sink) * side - NPN_EMITTER[2], MIRROR + NPN_EMITTER[1],
+               MIRROR + NPN_EMITTER[3])
+        beside("via1", sink, side, 1.405, 1.595, MIRROR - 0.4, MIRROR - 0.21)
+        beside("via1", sink, side, 1.405, 1.595, MIRROR + 0.2, MIRROR + 0.39)
+    for x in diodes[1:3]:
+        emitter = (x + NPN_EMITTER[0], MIRROR + NPN_EMITTER[1], x + NPN_EMITTER[2], MIRROR + NPN_EMITTER[3])
+        band.vias("metal2", *emitter)
+        band.box("metal3", *emitter)
+        band.vias("metal3", *emitter)
+        band.box("metal4", *emitter)
+        band.vias("metal4", *emitter)
+        band.box("metal5", emitter[0], 13.6, emitter[2], emitter[3])
+
+    # pull-down: bottom end to the ground tongue, top end down to the hub's Metal3 on Metal2,
+    # because the vcc track passes over the top end on Metal3
     pulldown = pcell(layout, "rppd", "rppd_pulldown", w=PULLDOWN_W, l=PULLDOWN_L)
     band.place(pulldown, PULLDOWN_X, PULLDOWN_Y)
-    pad = PULLDOWN_Y + PULLDOWN_L + 0.28
-    band.stack("metal2", "metal4", PULLDOWN_X, pad - 0.3, PULLDOWN_X + PULLDOWN_W, pad + 0.45)
-    band.vias("metal1", PULLDOWN_X, pad - 0.21, PULLDOWN_X + PULLDOWN_W, pad + 0.21)
-    band.box("metal5", PULLDOWN_X, 13.6, PULLDOWN_X + PULLDOWN_W, pad + 0.45)
-    band.vias("metal4", PULLDOWN_X, pad - 0.3, PULLDOWN_X + PULLDOWN_W, pad + 0.45)
     pad = PULLDOWN_Y - 0.28
-    band.box("metal2", PULLDOWN_X, pad - 0.3, PULLDOWN_X + PULLDOWN_W, 16.2)
+    band.stack("metal2", "metal4", PULLDOWN_X, pad - 0.45, PULLDOWN_X + PULLDOWN_W, pad + 0.3)
     band.vias("metal1", PULLDOWN_X, pad - 0.21, PULLDOWN_X + PULLDOWN_W, pad + 0.21)
-    band.vias("metal2", PULLDOWN_X, 15.8, PULLDOWN_X + PULLDOWN_W, 16.2)
+    band.box("metal5", PULLDOWN_X, 13.6, PULLDOWN_X + PULLDOWN_W, pad + 0.3)
+    band.vias("metal4", PULLDOWN_X, pad - 0.45, PULLDOWN_X + PULLDOWN_W, pad + 0.3)
+    pad = PULLDOWN_Y + PULLDOWN_L + 0.28
+    band.box("metal2", PULLDOWN_X, 19.8, PULLDOWN_X + PULLDOWN_W, pad + 0.3)
+    band.vias("metal1", PULLDOWN_X, pad - 0.21, PULLDOWN_X + PULLDOWN_W, pad + 0.21)
+    band.vias("metal2", PULLDOWN_X, 19.8, PULLDOWN_X + PULLDOWN_W, 20.2)
 
     # ground tongue from the tap capacitor's bottom plate
     band.box("metal5", -5.25, 13.6, PULLDOWN_X + PULLDOWN_W, 15.0)
@@ -660,7 +670,7 @@ def main():
                     writer.writerow([f"{name}{number}", f"{x:.3f}", f"{(2 * MIRROR - y if half else y):.3f}"])
         for number, x in enumerate(followers, 1):
             writer.writerow([f"xfol{number}", f"{x:.3f}", f"{MIRROR:.3f}"])
-        for number, x in enumerate((DIODE_START, DIODE_START + FOLLOWER_PITCH), 1):
+        for number, x in zip((1, 2, 4, 3), (DIODE_START + step * FOLLOWER_PITCH for step in range(4))):
             writer.writerow([f"xdio{number}", f"{x:.3f}", f"{MIRROR:.3f}"])
 
     box = top.dbbox()
