@@ -443,6 +443,8 @@ def draw_driver(layout, top, npn):
                MIRROR + NPN_EMITTER[3])
         beside("via1", sink, side, 1.405, 1.595, MIRROR - 0.4, MIRROR - 0.21)
         beside("via1", sink, side, 1.405, 1.595, MIRROR + 0.2, MIRROR + 0.39)
+    band.label("metal2", "dmid", (diodes[0] + diodes[1]) / 2, MIRROR)
+    band.label("metal2", "dmid2", (diodes[2] + diodes[3]) / 2, MIRROR)
     for x in diodes[1:3]:
         emitter = (x + NPN_EMITTER[0], MIRROR + NPN_EMITTER[1], x + NPN_EMITTER[2], MIRROR + NPN_EMITTER[3])
         band.vias("metal2", *emitter)
