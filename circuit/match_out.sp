@@ -15,12 +15,12 @@ lfline3 coll3 fline3_r {18.3p*wire_scale}
 rfline3 fline3_r fline3 0.11
 
 * feed coils, Q = 10 at 60 GHz
-lfeed1 fline1 feed1_q 68.47p                     ; with its line, resonates the section's collector
-rfeed1 feed1_q vcc 2.581
-lfeed2 fline2 feed2_q 68.47p
-rfeed2 feed2_q vcc 2.581
-lfeed3 fline3 feed3_q 68.47p
-rfeed3 feed3_q vcc 2.581
+lfeed1 fline1 feed1_q 67.99p                     ; with its line, resonates the section's collector
+rfeed1 feed1_q vcc 2.563
+lfeed2 fline2 feed2_q 67.99p
+rfeed2 feed2_q vcc 2.563
+lfeed3 fline3 feed3_q 67.99p
+rfeed3 feed3_q vcc 2.563
 
 * block lines, 40 um of 8 um TopMetal2, 30 um of it over TopMetal1 (14.5 pH, 0.06 Ohm, 5 fF)
 lbline1 coll1 bline1_r {14.5p*wire_scale}

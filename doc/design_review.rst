@@ -301,7 +301,7 @@ run that covers it. "State" says what the project shows today.
      - The efficient network left S22 under 0.1 dB from its limit, and shunt feedback was tried at one
        corner only.
      - margin on s22
-     - Feedback from the output to each CE base row (``feedback.sp``), a 4 fF cap_cmim and a 295 Ohm rppd a
+     - Feedback from the output to each CE base row (``feedback.sp``), a 4 fF cap_cmim and a 293 Ohm rppd a
        branch, fitted with the matches. A branch is about 790 Ohm at 60 GHz, so it carries 1.1 mA rms at
        OP1dB and 2.4 mA rms at 18.5 dBm out, the rating of the 2 um rppd (1.2 mA/um, SG13G2 Process
        Specification, section 2.8); the amplifier saturates near 18 dBm.

@@ -27,6 +27,9 @@ CAP_SERIES = 0.055
 SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 HEAD = 70.0
 RPPD_TC = (170e-6, 0.4e-6)
+HEAD_TC = -950e-6
+# The body sees 12 nm more width than drawn, since both the rppd subckt and the r3_cmc card add 6 nm.
+RPPD_WIDEN = 0.012
 RPPD_END = (90e-18, 25e-18, 0.86)
 TNOM = 27.0
 
@@ -170,7 +173,8 @@ def cmim(omega, farad):
 
 def rppd_ohm(sheet, width, length, temp=TNOM):
     rise = temp - TNOM
-    return (sheet * length / width + HEAD / width) * (1 + RPPD_TC[0] * rise + RPPD_TC[1] * rise ** 2)
+    body = sheet * length / (width + RPPD_WIDEN) * (1 + RPPD_TC[0] * rise + RPPD_TC[1] * rise ** 2)
+    return body + HEAD / width * (1 + HEAD_TC * rise)
 
 
 # capacitance of each end to the bulk, from the kit's area and perimeter terms
@@ -285,7 +289,7 @@ def read_core(path):
 
 # nodes of the whole network; the first two are the ports, then the core's seven in its data's order
 NODES = ("rfin", "rfout", "base_lower", "base_upper", "coll1", "coll2", "coll3", "vcc", "feed",
-         "fline1", "fline2", "fline3", "bline1", "bline2", "bline3", "arm1", "arm3")
+         "fline1", "fline2", "fline3", "bline1", "bline2", "bline3", "arm1", "arm3", "fba", "fbb")
 INDEX = {name: k for k, name in enumerate(NODES)}
 CORE = [INDEX[name] for name in PORTS]
 # every element at a collector names it as its first node
@@ -305,11 +309,16 @@ def network_elements(matches, x, omega, corner):
     line = lambda name: 1j * omega * match_out["l" + name] + match_out["r" + name]  # noqa: E731
     pad = match_out["xrpad"]
     found = [("lpad", "rfin", None, coil(omega, lpad * 1e-12)), ("cwpad", "rfin", None, wire(match_in["cwpad"]))]
+    # The feedback rppd's end capacitance is kept, because 0.4 fF at each end beside the 4 fF block
+    # moves S22 by about 0.15 dB.
     for row, base in (("a", "base_lower"), ("b", "base_upper")):
         found += [(f"xcblk{row}", "rfin", base, cap(cblk_in)),
                   (f"lbase{row}", base, "feed", coil(omega, lbase * 1e-12)),
                   (f"cwbase{row}", base, None, wire(match_in[f"cwbase{row}"])),
-                  (f"xrfb{row}", "rfout", base, cap(cfb) + corner.ohm(FEEDBACK_WIDTH, rfb))]
+                  (f"xcfb{row}", "rfout", f"fb{row}", cap(cfb)),
+                  (f"xrfb{row}", f"fb{row}", base, corner.ohm(FEEDBACK_WIDTH, rfb)),
+                  (f"cfbend{row}", f"fb{row}", None, wire(rppd_end(FEEDBACK_WIDTH, rfb))),
+                  (f"cbaseend{row}", base, None, wire(rppd_end(FEEDBACK_WIDTH, rfb)))]
     for k in (1, 2, 3):
         block = ("rfout" if k == 2 else f"arm{k}")
         found += [(f"fline{k}", f"coll{k}", f"fline{k}", line(f"fline{k}")),

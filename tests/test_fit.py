@@ -52,8 +52,34 @@ def test_abcd_to_s_matches_skrf():
 
 def test_kit_values():
     assert matches.cmim_farad(1.5e-15, 36) == pytest.approx(1.94976e-12, rel=1e-9)
-    assert matches.rppd_ohm(260, 4, 5.04) == pytest.approx(345.1, rel=1e-9)
+    assert matches.rppd_ohm(260, 4, 5.04) == pytest.approx(344.120, rel=1e-5)
     assert matches.coil(2 * math.pi * 60e9, 40e-12).real == pytest.approx(1.508, rel=1e-3)
+
+
+# operating-point resistance of the kit's rppd in ngspice at fast_hot (85 C, res_bcs) and slow_cold
+# (-20 C, res_wcs)
+def test_rppd_over_temperature():
+    assert matches.rppd_ohm(234, 2, 2, 85) == pytest.approx(268.282, rel=1e-5)
+    assert matches.rppd_ohm(234, 2, 11.5, 85) == pytest.approx(1385.534, rel=1e-5)
+    assert matches.rppd_ohm(286, 2, 2, -20) == pytest.approx(318.837, rel=1e-5)
+
+
+# one feedback branch between the output and its base row, its middle node eliminated
+def test_feedback_branch_has_its_rppd_ends():
+    found = matches.Matches.read()
+    omega = 2 * math.pi * matches.F0
+    x = found.values()
+    branch = [element for element in matches.network_elements(found, x, omega, matches.TYPICAL)
+              if element[0] in ("xcfba", "xrfba", "cfbenda")]
+    nodes = [matches.INDEX[name] for name in ("rfout", "base_lower", "fba")]
+    y = matches.assemble(np.zeros((len(matches.NODES), len(matches.NODES)), dtype=complex), branch)
+    y = matches.reduce(y[np.ix_(nodes, nodes)])
+
+    block = 1 / matches.cmim(omega, matches.cmim_farad(matches.CAP_AREA["typ"], x[-1]))
+    resistor = 1 / matches.rppd_ohm(matches.SHEET["typ"], matches.FEEDBACK_WIDTH, x[-2])
+    end = 1j * omega * matches.rppd_end(matches.FEEDBACK_WIDTH, x[-2])
+    assert matches.rppd_end(2, 2) == pytest.approx(0.3794e-15, rel=1e-3)
+    assert -y[0, 1] == pytest.approx(block * resistor / (block + resistor + end), rel=1e-12)
 
 
 def copy_netlists(folder, **changed):

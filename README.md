@@ -120,8 +120,10 @@ power reaching the load, with S11 and S22 of at most -8.5 dB in both views at al
 9 dB and at least 38 Ohm presented to the three collectors together. The three feed coils are one value,
 and the centre section's dc block has the reactance of an outer one plus its combiner line, so each
 section sees the same load. `runs/fit/values.txt` keeps the values and each element's share at 60 GHz:
-64.7 % reaches the load, and the feed coils take 27.7 %, the feedback 3.1 %, the pad resistor 2.1 % and
-the lines and dc blocks 2.5 %.
+64.8 % reaches the load, and the feed coils take 27.7 %, the feedback 3.0 %, the pad resistor 2.1 % and
+the lines and dc blocks 2.5 %. The fit's nodal model takes the kit's cap_cmim and rppd at each corner,
+including the end capacitance of the feedback rppd, and reads S11 and S22 within 0.02 dB of `sparam`
+and `wired_sparam`.
 
 `make views` (`runs/views/`) reads the core's Y-parameters at 60 GHz with the three sections driven
 together, at every corner in both views, and at slow_hot in the wired view with each group of wiring rows
@@ -171,7 +173,7 @@ failures, "Collector split into sections for one collector node").
 | `make gds` | draws the core into `build/pa_core.gds`; `make layout-png` renders `doc/pa_core_layout.png` |
 | `make cpu` | records the CPU seconds of each testbench at tt in `runs/cpu_seconds.csv` |
 | `make margins` | records mu to 300 GHz in the wired view with the wiring table scaled 0 to 4 in `runs/margins/` |
-| `make fit` | measures the core's seven-port data at every corner and crossing in both views and fits the match values for efficiency (`runs/fit/values.txt`) |
+| `make fit` | measures the core's seven-port data at every corner and crossing in both views and fits the match values for efficiency (`runs/fit/values.txt`); `FIT_J=2` limits it to two ngspice runs at once |
 | `make views` | records the core's collector and base admittance at 60 GHz in both views at every corner, and at slow_hot with each group of wiring rows taken out, in `runs/views/` |
 | `make compression` | records the gain of each stage, the DC levels and the headroom against drive at slow_hot in `runs/compression/` |
 | `make mismatch` | records OP1dB and PAE at OP1dB over ten mismatch samples at slow_hot in `runs/mismatch/` |
@@ -205,7 +207,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 40 Ohm ballast; the reference loop is brought out as two ports |
 | input match | `circuit/match_in.sp` | shunt coil at the pad, then one branch a core row: series cap_cmim and shunt coil to the RF-grounded bias feed |
 | output match | `circuit/match_out.sp` | a feed line and feed coil and a block line and cap_cmim dc block for each collector section, the combiner lines, 1.5 kOhm at the pad, damped supply decoupling |
-| feedback | `circuit/feedback.sp` | one branch to each CE base row from RFOUT, a 4 fF cap_cmim and a 295 Ohm rppd |
+| feedback | `circuit/feedback.sp` | one branch to each CE base row from RFOUT, a 4 fF cap_cmim and a 293 Ohm rppd |
 | top | `circuit/pa60.sp` | connects the blocks, joins the bias loop, and holds the core's ground return (`wire_scale`) |
 | model | `model/pa60.va` | Verilog-A model for system simulation: Rapp AM-AM on a mean-square envelope, supply current Iq + kdc A_out, one parameter set a range |
 
