@@ -19,7 +19,7 @@ curve).
 ::
 
                    VCC ──┬────────────────────────────────────┬──────────────── VCC
-                         │ rppd divider, 2 diode cells         │ three feed coils
+                         │ rppd divider, 2 x 2 diode cells     │ three feed coils
                          │ 16-cell follower                    │ damped cap_cmim decoupling
             ┌─ lower row base ── CE x15 ── CB x15 ─┐   coll1 ─┤
   RFIN ── match_in                                  ├─ coll2 ─┼─ dc blocks, combiner ── RFOUT

@@ -222,10 +222,9 @@ run that covers it. "State" says what the project shows today.
        scaled with the CB cells.
      - ``cb_base_shift`` at every corner; ``make thermal`` prints the CB cells' reverse base current at
        2 dB compression at fast_hot and 3.15 V
-     - open: on the sectioned core the CB bases push 88 uA out at 2 dB compression at fast_hot and 3.15 V and at
-       most 737 uA within VSWR 3 and 3 dB more drive (``make ruggedness``), against the 5.0 mA pull-down; the
-       overhead is 11.5 % of the supply at OP1dB, within 12 %, and a pull-down of about 2.2 mA is open
-       (``pulldown_resize`` in the pending list)
+     - covered: the pull-down is a 670 Ohm rppd, 2.9 mA at fast_hot and 3.15 V at idle and 3.0 mA at 2 dB
+       compression there, against at most 737 uA out of the CB bases within VSWR 3 and 3 dB more drive
+       (``make ruggedness``); the overhead is 8.9 % of the supply at OP1dB (``make thermal``)
    * - X4
      - The first thermal run put 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
        reaches only three quarters of one cell's 11 ns rise.
@@ -314,7 +313,7 @@ run that covers it. "State" says what the project shows today.
      - budget
      - The ruggedness record prints the summed CB base current at every point.
      - ``make thermal`` and ``make ruggedness``
-     - open: 11.5 % at fast_hot and 3.15 V on the new network, the pull-down is not resized (pending list)
+     - covered: 8.9 % at fast_hot and 3.15 V with the resized pull-down
    * - Z4
      - The crossing of wcs passives with ff devices read S22 -7.16 dB.
      - margin
@@ -350,11 +349,12 @@ run that covers it. "State" says what the project shows today.
      - The largest summed CB base current is at idle (261 uA out), so a pull-down sized from compression
        alone would cut the follower off.
      - blocks cb_base_shift
-     - The sizing reads idle, small signal and the ruggedness points. A schematic study found 0.3 mA out at
-       -10 dBm and 1.6 mA at VSWR 3 and +3 dB, so the 5 mA pull-down stays until the ruggedness record of the
-       sectioned core gives the number.
+     - The sizing reads idle, small signal and the ruggedness points, at least three times the largest, and
+       the divider is retuned so VB2 holds.
      - ``make thermal``; ``make ruggedness``; ``cb_base_shift``
-     - open (pending list)
+     - covered: 670 Ohm, about four times the 737 uA of the ruggedness record at fast_hot and 3.15 V; the
+       divider's diodes are two chains, so VB2 moves by under 2 mV at every corner on the schematic; the VB2
+       shift row holds (design failures, "Follower current held by a pull-down sized for the old bias")
    * - Z10
      - With the collector path's inductance cut, S22 at fast_cold and the wired mu had the least margin.
      - blocks s22 at fast_cold

@@ -344,3 +344,40 @@ fast_hot, 85 C and 3.15 V the centre section's collector-base peak reads 3.81 V 
 on the outer two, so the power testbench takes the collector-base peak on the centre section. The sweep shows a soft gain: 12.2 dB small-signal, 11.2 dB at 0 dBm available, because the
 supply current rises from 35.8 mA at idle to 43 mA at OP1dB. The follower and the divider take about 4 mA
 of the supply at slow_hot, which a smaller pull-down would give back (see the pending list).
+
+Follower current held by a pull-down sized for the old bias
+-----------------------------------------------------------
+
+The VB2 pull-down was a 400 Ohm rppd, 4.9 mA at fast_hot and 3.15 V, sized before the CB base current
+was read over the ruggedness points. ``make ruggedness`` reads at most 737 uA out of the CB bases within
+VSWR 3 and 3 dB over 2 dB compression, so about 2.2 mA holds three times it, and the follower's extra
+2 mA was supply that gave no power. Cutting the follower current alone lowers its base-emitter voltage
+by Vt ln(4.0 / 2.3), about 14 mV at 27 C, and raises VB2 by as much. A schematic study with a 3 + 4 unit divider
+and 1 mA held VB2 within 12 mV but took the VB2 shift to 29.6 mV.
+
+The divider's two diode cells are now two chains of two, so each diode runs at half the density and the
+tap falls by 0.8 Vt ln 2, which is the follower's own drop at a current ratio of 2^0.8 = 1.74. The
+pull-down is a 670 Ohm rppd (2.7 by 6.64 um, 1.1 mA/um at fast_hot and 3.15 V against the kit's rating
+of 1.2 mA/um). On the schematic VB2 stays within 2 mV of its old value at every corner and at 85 C with
+3.15 V, the follower runs at 2.1 to 2.7 mA, and the pull-down carries 2.1 to 2.9 mA. The VB2 shift at
+fast_hot, 85 C and 3.15 V reads 11.8 mV against 10.3 mV before, and PAE at OP1dB at slow_hot 10.65 %
+against 10.19 % (``signoff sim`` of ``power_high`` on the drawn core).
+
+Two faults of the first redraw were caught by the checks. The longer pull-down's top pad overlapped a CB
+riser on Metal2 and joined VB2 to coll1, which DRC passed as one shape and LVS reported as the ports
+shorted; the pull-down was made wider and shorter and moved clear of the riser. The extraction then named
+the two chains' middle nets after a device terminal, so the thermal testbench could not pair the diode cells
+with the schematic's by their nets; the nets are now labelled in the drawing.
+
+Fitted S22 differing from the testbenches
+-----------------------------------------
+
+The fit held S11 and S22 at -8.5 dB in both views, while the testbenches read the wired S22 at -8.39 dB at
+fast_hot and the wired S11 at -8.60 dB at fast_cold. The fit's own core data, closed with the matches and
+the feedback as simulated in ngspice with the kit's models, reproduced the testbenches within 0.006 dB, so
+the gap lay in the fit's passive models. Swapping one group at a time located it in the feedback rppd: the
+fit took each branch as one series element, while the kit's rppd has about 0.38 fF from each end to the
+substrate, a tenth of the 4 fF block beside it, and the fit's resistance applied the body's temperature
+coefficient to the end resistance and used the drawn width (1.4 % off at these sizes). With the end
+capacitance and the kit's terms in the fit, its figures agree with the testbenches within 0.015 dB at
+every corner, and the refitted matches hold S11 and S22 at -8.53 dB or better in both views.

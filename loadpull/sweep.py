@@ -37,7 +37,9 @@ L_RANGE = (1e-12, 1e-9)
 C_RANGE = (1e-15, 3e-12)
 
 # drive and timing
-DRIVE_DBM = (-20, -14, -11, -9, -7.5, -6, -4.5, -3, -1.5, 0, 2)
+# At fast_hot the sectioned core compresses by 1 dB only at 2.3 to 3.3 dBm available on the loads near its
+# optimum, so the drive goes on to 5 dBm.
+DRIVE_DBM = (-20, -14, -11, -9, -7.5, -6, -4.5, -3, -1.5, 0, 2, 3.5, 5)
 # 1 ns steps gave OP1dB and PAE at OP1dB within 0.01 dB and 0.01 % of 1.6 ns steps at one tt load, for
 # two thirds of the CPU time
 STEP = 1.0e-9
@@ -59,9 +61,11 @@ S22_LIMIT = -8.0
 CORNERS = ("tt", "slow_hot", "fast_hot")
 
 # load grid, hexagonal in the reflection plane
-# The wired core's best OP1dB at tt lay on the top edge of the schematic core's grid (0 - j0.3, radius 0.5,
-# pitch 0.155), so the grid is centred near it and made denser.
-GRID_CENTER = complex(-0.25, 0.1)
+# The three feed paths in parallel shunt the joined collectors with about 25 pH, so the tuners must be
+# capacitive. Single points on the sectioned core put both optima of both views near 30 Ohm with -215 fF at
+# the joined collectors (tuners 23.3 - j23.6 Ohm), and the best OP1dB at fast_hot near 22 Ohm with -190 fF
+# (16.2 - j15.0 Ohm), so the grid is centred between them.
+GRID_CENTER = complex(-0.3, -0.375)
 GRID_RADIUS = 0.375
 GRID_PITCH = 0.125
 
@@ -602,7 +606,7 @@ def plot(path, results, title):
     from matplotlib.tri import Triangulation
     from PIL import Image
 
-    figure, panels = plt.subplots(1, len(results), figsize=(4.0 * len(results), 4.7), squeeze=False)
+    figure, panels = plt.subplots(1, len(results), figsize=(4.0 * len(results), 5.0), squeeze=False)
     for axes, (name, rows) in zip(panels[0], results.items()):
         smith_axes(axes)
         axes.set_title(name, fontsize=10)
@@ -638,10 +642,13 @@ def plot(path, results, title):
         if limited:
             g = gamma(complex(number(limited, "z_r_ohm"), number(limited, "z_x_ohm")))
             axes.plot(g.real, g.imag, "s", ms=6, mfc="none", color="tab:green")
-    figure.text(0.5, 0.015, f"{title}\ntuners' impedance at the joined collectors without the feed paths, 50 Ohm Smith chart\n"
-                "OP1dB in dBm (solid), PAE at OP1dB in % (dashed), best OP1dB (star), best PAE at OP1dB (diamond), "
-                f"best OP1dB with S22 <= {S22_LIMIT:g} dB (square)", ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    caption = [title, "tuners' impedance at the joined collectors without the feed paths, 50 Ohm Smith chart",
+               "OP1dB in dBm (solid), PAE at OP1dB in % (dashed), best OP1dB (star), best PAE at OP1dB (diamond), "
+               f"best OP1dB with S22 <= {S22_LIMIT:g} dB (square)"]
+    # about 70 characters of 7 point text fit under one panel
+    caption = [wrapped for line in caption for wrapped in textwrap.wrap(line, 70 * len(results))]
+    figure.text(0.5, 0.015, "\n".join(caption), ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03 * len(caption), 1, 1))
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=75)
     plt.close(figure)
@@ -693,6 +700,12 @@ def breadth(rows, key, within):
             f"or {span(close, 'parallel_r_ohm', 'Ohm')} with {span(close, 'parallel_c_ff', 'fF')}")
 
 
+def on_edge(row):
+    """Whether a point lies on the grid's outer ring."""
+    g = gamma(complex(number(row, "target_r_ohm"), number(row, "target_x_ohm")))
+    return abs(g - GRID_CENTER) > GRID_RADIUS - GRID_PITCH / 2
+
+
 def worst_corner_choice(results):
     """The point whose lowest OP1dB over the corners is highest, among points ok at every corner."""
     by_point = {}
@@ -717,7 +730,8 @@ def shunt(row):
 def paragraph(text):
     pieces = text.split("`")
     pieces[1::2] = [piece.replace(" ", "\0") for piece in pieces[1::2]]
-    return textwrap.fill("`".join(pieces), width=110, break_on_hyphens=False).replace("\0", " ")
+    return textwrap.fill("`".join(pieces), width=110, break_on_hyphens=False,
+                         break_long_words=False).replace("\0", " ")
 
 
 CORE_TEXT = {
@@ -796,6 +810,14 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
             text.append(f"| {corner} | {breadth(rows, 'op1db_dbm', 0.2)} | {breadth(rows, 'pae_op1db_pct', 1.0)} |")
 
     notes = []
+    edge = sorted({f"{label} at {corner}" for corner, rows in results.items()
+                   for label, key in (("OP1dB", "op1db_dbm"), ("PAE at OP1dB", "pae_op1db_pct"))
+                   if best(rows, key) is not None and on_edge(best(rows, key))})
+    if edge:
+        notes.append(f"The best {' and '.join(edge)} {'lie' if len(edge) > 1 else 'lies'} on the outer ring of "
+                     "the grid, so the grid must be moved toward it before the optimum can be read.")
+    else:
+        notes.append("Every optimum lies inside the outer ring of the grid.")
     choice = worst_corner_choice(results)
     if choice is not None and len(results) > 1:
         notes.append(
@@ -805,7 +827,7 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
     limited = [corner for corner, rows in results.items() if best(rows, s22_limit=S22_LIMIT) is not None]
     if limited:
         notes.append(f"S22 with the tuners as the output match reaches {S22_LIMIT:g} dB on some load at "
-                     f"{', '.join(limited)}.")
+                     f"{' and '.join(limited)}.")
     else:
         notes.append(f"No load brings S22 to {S22_LIMIT:g} dB with the tuners as the output match, so the output "
                      "match must add loss or a second section.")
@@ -815,10 +837,12 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
     text += ["", "## Run", "", paragraph(
         f"`{make}` runs `signoff sim records/loadpull.toml {bench} --corner {','.join(corners)} "
         f"--samples 0 -j {at_once} --out {out}`, "
-        + ("one corner at a time" if at_once == 1 else f"{min(at_once, len(corners))} corners at once")
-        + f" with {runs} ngspice runs at once in each, and "
-        "gathers the corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited "
-        f"with status {status}. The ngspice runs took {sum(cpu.values()):.0f} CPU seconds in all."), "",
+        + ("" if len(corners) == 1 else "one corner at a time " if at_once == 1
+           else f"{min(at_once, len(corners))} corners at once ")
+        + ("with one ngspice run at a time" if runs == 1 else f"with {runs} ngspice runs at once")
+        + ("" if len(corners) == 1 else " in each")
+        + ", and gathers the corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff "
+        f"exited with status {status}. The ngspice runs took {sum(cpu.values()):.0f} CPU seconds in all."), "",
         "| corner | ok | unreachable | failed | ngspice CPU |", "|---|---|---|---|---|"]
     for corner, rows in results.items():
         count = {name: sum(r["status"] == name for r in rows) for name in STATUSES}

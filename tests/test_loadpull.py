@@ -159,6 +159,32 @@ def test_grid_is_the_hexagon_around_its_centre():
     assert max(abs(g - sweep.GRID_CENTER) for g in gammas) <= sweep.GRID_RADIUS + 1e-9
 
 
+def test_grid_spans_the_sectioned_cores_loads():
+    grid = sweep.load_grid()
+    assert min(abs(z - (21.014 - 20.485j)) for z in grid) < 0.001
+    assert min(z.real for z in grid) == pytest.approx(5.05, abs=0.01)
+    assert max(z.real for z in grid) == pytest.approx(44.38, abs=0.01)
+    assert min(z.imag for z in grid) == pytest.approx(-40.73, abs=0.01)
+    assert max(z.imag for z in grid) == pytest.approx(-2.27, abs=0.01)
+
+
+# optima of single points on the sectioned core, which must lie a pitch or more inside the edge
+@pytest.mark.parametrize("optimum", [23.34 - 23.58j, 16.16 - 14.96j])
+def test_grid_holds_the_optima_inside_its_edge(optimum):
+    assert abs(sweep.gamma(optimum) - sweep.GRID_CENTER) <= sweep.GRID_RADIUS - sweep.GRID_PITCH
+
+
+def test_optimum_on_the_outer_ring_is_named(tmp_path):
+    inner, outer = (sweep.R0 * (1 + g) / (1 - g) for g in (sweep.GRID_CENTER + sweep.GRID_PITCH,
+                                                           sweep.GRID_CENTER - sweep.GRID_RADIUS))
+    rows = [row(0, 12.0, 9.0), row(1, 11.0, 14.0)]
+    for r, z in zip(rows, (inner, outer)):
+        r.update(target_r_ohm=f"{z.real:.2f}", target_x_ohm=f"{z.imag:.2f}")
+    assert not sweep.on_edge(rows[0]) and sweep.on_edge(rows[1])
+    text = " ".join(sweep.readme({"tt": rows}, FEED, 0, 2).split())
+    assert "The best PAE at OP1dB at tt lies on the outer ring of the grid" in text
+
+
 def test_drive_and_windows():
     points = sweep.drive_pwl().split()
     assert float(points[3]) == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** (-20 / 10)), rel=1e-5)
@@ -277,6 +303,21 @@ def test_gather_writes_the_record(tmp_path):
     assert "three times the grid's load" in flat
     assert "| tt | OP1dB | 0 |" in text and "| slow_hot | PAE at OP1dB | 1 |" in text
     assert (out / "tt.csv").is_file() and (out / "contours.png").stat().st_size > 0
+    assert "one corner at a time with 2 ngspice runs at once in each, and gathers" in flat
+    assert "Every optimum lies inside the outer ring of the grid." in flat
+
+
+def test_readme_keeps_the_signoff_command_on_one_line(tmp_path):
+    run_folder(tmp_path, ["slow_hot"], view="extracted", jobs=1)
+    out = tmp_path / "out"
+    status = sweep.main(["gather", "--run", str(tmp_path / "run"), "--log", str(tmp_path / "sim.log"),
+                         "--out", str(out), "--corner", "slow_hot", "--make", "make loadpull-extracted"])
+    assert status == 0
+    command = ("`signoff sim records/loadpull.toml run --corner slow_hot --samples 0 -j 1 "
+               f"--out {tmp_path.parent}`")
+    lines = (out / "README.md").read_text().splitlines()
+    assert any(command in line for line in lines)
+    assert "with one ngspice run at a time, and gathers" in " ".join(lines)
 
 
 def test_gather_fails_on_a_missing_corner(tmp_path):
@@ -368,9 +409,9 @@ def test_point_of_a_known_amplifier(tmp_path, monkeypatch):
     assert float(row["gain_ss_db"]) == pytest.approx(15.0, abs=0.01)
     assert float(row["pin1db_dbm"]) == pytest.approx(-5.25, abs=0.01)
     assert float(row["op1db_dbm"]) == pytest.approx(8.75, abs=0.01)
-    assert float(row["pout_top_dbm"]) == pytest.approx(15.0, abs=0.01)
+    assert float(row["pout_top_dbm"]) == pytest.approx(sweep.DRIVE_DBM[-1] + 13.0, abs=0.01)
     pdc = 3.0 * (0.04 + sweep.IREF)
-    top = 100 * (10 ** 1.5 - 10 ** 0.2) * 1e-3 / pdc
+    top = 100 * (10 ** ((sweep.DRIVE_DBM[-1] + 13) / 10) - 10 ** (sweep.DRIVE_DBM[-1] / 10)) * 1e-3 / pdc
     assert float(row["pae_top_pct"]) == pytest.approx(top, abs=0.02)
     assert float(row["s22_max_db"]) == pytest.approx(-20.0, abs=0.01)
     assert float(row["parallel_r_ohm"]) > 0
@@ -422,7 +463,7 @@ def test_gather_names_the_extracted_view(tmp_path):
     assert "The extracted `pa_core`" in text and "bench/wired.py" not in text
     assert "tt, slow_cold, fast_hot, fast_cold and the low range were not run" in " ".join(text.split())
     assert "extracted view" in (out / "slow_hot.csv").read_text().splitlines()[0]
-    assert "with 8 ngspice runs at once in each" in " ".join(text.split())
+    assert "with 8 ngspice runs at once, and gathers" in " ".join(text.split())
 
 
 def test_gather_fails_on_corners_of_two_views(tmp_path):

@@ -6,13 +6,13 @@ RANGE pin selects the high range for full link distance or a low-bias range that
 on short links.
 
 The base of the common-base (CB) device is held by an emitter follower of 16 cells, fed from an rppd
-divider whose lower leg holds two diode cells, with cap_cmim at the base node VB2 and a 4.2 mA pull-down.
-The node absorbs the reverse base current of weak avalanche, so the CB device swings past BVceo toward
-BVcbo while its base moves by a few millivolts.
+divider whose lower leg holds two chains of two diode cells, with cap_cmim at the base node VB2 and a
+670 Ohm pull-down (2.1 to 2.9 mA over the corners). The node absorbs the reverse base current of weak
+avalanche, so the CB device swings past BVceo toward BVcbo while its base moves by a few millivolts.
 
 ```
                  VCC ──┬────────────────────────────────────┬──────────────── VCC
-                       │ rppd divider, 2 diode cells         │ three feed coils
+                       │ rppd divider, 2 x 2 diode cells     │ three feed coils
                        │ 16-cell follower                    │ damped cap_cmim decoupling
           ┌─ lower row base ── CE x15 ── CB x15 ─┐   coll1 ─┤
 RFIN ── match_in                                  ├─ coll2 ─┼─ dc blocks, combiner ── RFOUT
@@ -203,7 +203,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 | block | file | contents |
 |---|---|---|
-| core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, the collectors in three sections of ten cells with a port each, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units, 16-cell follower, pull-down) |
+| core (drawn) | `circuit/pa_core.sp` | two rows of 15 CE and 15 CB npn13G2 cells, one instance a cell, each row with its own base port, the collectors in three sections of ten cells with a port each, a 100 fF cap_cmim unit at each CB base, the CB base driver (divider of equal rppd units over two diode chains, 16-cell follower, 670 Ohm pull-down) |
 | CE bias | `circuit/ce_bias.sp` | NMOS copy of IREF, x20 PMOS pre-mirror, two 1 mA reference cells a range with an NMOS helper, range switch, 40 Ohm ballast; the reference loop is brought out as two ports |
 | input match | `circuit/match_in.sp` | shunt coil at the pad, then one branch a core row: series cap_cmim and shunt coil to the RF-grounded bias feed |
 | output match | `circuit/match_out.sp` | a feed line and feed coil and a block line and cap_cmim dc block for each collector section, the combiner lines, 1.5 kOhm at the pad, damped supply decoupling |

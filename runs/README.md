@@ -18,6 +18,6 @@
 Each record target also keeps signoff's log with its exit status (`sim.log`). The release, cpu, fit, views,
 crossings, compression, margins, mismatch, thermal and ruggedness records are of the landed design with
 the collector in three sections, made with the testbenches as they stand (ngspice reltol 1e-4 and 1 ns
-drive steps). The load-pull records are of the centre-fed core before it and were not rerun (pending
-list). The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
+drive steps). The load-pull records are of the same core, with lumped tuners in place of the output
+network. The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
 with Gear integration.

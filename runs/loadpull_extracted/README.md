@@ -2,53 +2,58 @@
 # Collector load-pull at 60 GHz, extracted view
 
 The extracted `pa_core` of signoff's netlist (the drawn core extracted by Magic, capacitance only, each net
-one node) is loaded at its collector by a lumped two-element tuner in place of `match_out`. The collector feed
-coil of `match_out` stays (40.41 pH with 1.52 Ohm, as in signoff's netlist), and every tuner coil has the
-series resistor for Q = 10 at 60 GHz. `match_in` and `ce_bias` are those of the netlist. VCC is fed through
-0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm, and the core returns to ground through the
-0.6 pH and 2 mOhm of `circuit/pa60.sp`. An EMF behind 50 Ohm drives `match_in`.
+one node) is loaded at its three collector sections (`coll1`, `coll2`, `coll3`) by lumped two-element tuners
+in place of `match_out`. Every section has its own copy of the tuner, which presents three times the grid's
+load at the section's port, and the three tuner outputs join at the 50 Ohm load, so the joined collectors see
+the grid's load. Every section also keeps its feed path of `match_out`, a feed line of 18.3 pH with 0.11 Ohm
+and a feed coil of 67.99 pH with 2.563 Ohm to VCC, as in signoff's netlist. Every tuner coil has the series
+resistor for Q = 10 at 60 GHz. `match_in`, `ce_bias` and `feedback` are those of the netlist, and `feedback`
+is driven from the load node, which stands for `rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by
+2 pF and by 10 pF with 7 Ohm, and the core returns to ground through the 0.6 pH and 2 mOhm of
+`circuit/pa60.sp`. An EMF behind 50 Ohm drives `match_in`.
 
-Each load point is one transient whose available power steps from -20 to +2 dBm in 11 steps of 1 ns, measured
+Each load point is one transient whose available power steps from -20 to +5 dBm in 13 steps of 1 ns, measured
 by `measure/power.py` over the last 30 periods of each step. OP1dB and PAE are taken at the 50 Ohm load, so
-they include the tuner's loss. S22 is an AC estimate from 57 to 66 GHz with the tuner as the output match. The
-grid holds 37 points, hexagonal in the reflection plane with a pitch of 0.125 within 0.375 of -0.25 + j0.1,
-and spans 11 to 63 Ohm with -19 to 32 Ohm reactance. `contours.png` draws OP1dB and PAE at OP1dB over the
-tuner impedance at each corner, and `CORNER.csv` lists every point.
+they include the tuners' loss. S22 is an AC estimate at the load port from 57 to 66 GHz with the tuners as the
+output match. The grid holds 37 points, hexagonal in the reflection plane with a pitch of 0.125 within 0.375
+of -0.3 - j0.375, and spans 5 to 44 Ohm with -41 to -2 Ohm reactance. `contours.png` draws OP1dB and PAE at
+OP1dB over the tuners' impedance at each corner, and `CORNER.csv` lists every point.
 
 ## Optimum loads
 
-The tuner impedance is taken at the collector without the feed coil. The collector load is the tuner with the
-feed coil in parallel, given in series form and as a parallel R and C, where a negative C is an inductive
-susceptance.
+The tuner impedance is that of the three tuners at the joined collectors without the feed paths, and each
+section's port sees three times it. The collector load is the tuners with the three feed paths in parallel, at
+the joined collectors, given in series form and as a parallel R and C, where a negative C is an inductive
+susceptance. The tuner elements of `CORNER.csv` are those of one section.
 
 | corner | optimum | point | tuner | collector load | parallel form | gain | OP1dB | PAE at OP1dB | S22 |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_hot | OP1dB | 32 | 48.7 - j11.5 Ohm | 5.5 + j12.8 Ohm | 35.2 Ohm with -174.9 fF | 14.74 dB | 11.73 dBm | 12.0 % | -5.3 dB |
-| slow_hot | PAE at OP1dB | 32 | 48.7 - j11.5 Ohm | 5.5 + j12.8 Ohm | 35.2 Ohm with -174.9 fF | 14.74 dB | 11.73 dBm | 12.0 % | -5.3 dB |
+| slow_hot | OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 12.15 dB | 11.38 dBm | 10.7 % | -5.3 dB |
+| slow_hot | PAE at OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 12.15 dB | 11.38 dBm | 10.7 % | -5.3 dB |
 
 The breadth of each optimum is given by the loads whose OP1dB lies within 0.2 dB of the best, and by those
 whose PAE at OP1dB lies within 1 percentage point of the best, as tuner impedance and as the parallel form at
-the collector.
+the joined collectors.
 
 | corner | OP1dB within 0.2 dB | PAE at OP1dB within 1 point |
 |---|---|---|
-| slow_hot | 4 loads, 40 to 63 Ohm with -19 to 13 Ohm reactance, or 34 to 41 Ohm with -195 to -161 fF | 5 loads, 40 to 63 Ohm with -19 to 13 Ohm reactance, or 32 to 41 Ohm with -195 to -161 fF |
+| slow_hot | 4 loads, 14 to 27 Ohm with -29 to -23 Ohm reactance, or 31 to 39 Ohm with -225 to -193 fF | 7 loads, 14 to 27 Ohm with -34 to -20 Ohm reactance, or 27 to 41 Ohm with -225 to -193 fF |
 
-No load brings S22 to -8 dB with the tuner as the output match, so the output match must add loss or a second
-section.
+Every optimum lies inside the outer ring of the grid. S22 with the tuners as the output match reaches -8 dB on
+some load at slow_hot.
 
 ## Run
 
-`make loadpull-extracted` runs `signoff sim records/loadpull.toml loadpull_extracted --corner slow_hot --sampl
-es 0 -j 1 --out build/signoff/loadpull_extracted`, one corner at a time with 8 ngspice runs at once in each,
-and gathers the corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited with
-status 0. The ngspice runs took 1794 CPU seconds in all.
+`make loadpull-extracted` runs
+`signoff sim records/loadpull.toml loadpull_extracted --corner slow_hot --samples 0 -j 1 --out build/signoff/loadpull_extracted`,
+with 8 ngspice runs at once, and gathers the corners' `loadpull.csv` into this folder. signoff's log is
+`sim.log`, and signoff exited with status 0. The ngspice runs took 1381 CPU seconds in all.
 
 | corner | ok | unreachable | failed | ngspice CPU |
 |---|---|---|---|---|
-| slow_hot | 37 | 0 | 0 | 1794 s |
+| slow_hot | 37 | 0 | 0 | 1381 s |
 
 tt, slow_cold, fast_hot, fast_cold and the low range were not run. Neither mismatch nor the stability of the
 amplifier on these loads was checked, and the harmonic loads are whatever the two tuner elements give. The
-collector loading and the wire capacitance of `match_out` are left out with the rest of it, and the extracted
-view has no wiring inductance or resistance.
+line capacitance of `match_out` is left out with the rest of it, the tuners are designed without the loading
+of `feedback` at the load node, and the extracted view has no wiring inductance or resistance.

@@ -3,32 +3,32 @@
 
 The run holds the whole amplifier at fast_hot, VCC = 3.15 V and 85 C, with the drawn core as extracted
 (capacitance only), whose renumbered devices are paired with the schematic's cells by their nets. Each of the
-78 npn13G2 cells placed in `layout/cells.csv` (sha256 a5e2c4fcdcec54b7; 30 CB, 30 CE, 16 follower, 2 diode)
+80 npn13G2 cells placed in `layout/cells.csv` (sha256 2b726f61231b8465; 30 CB, 30 CE, 16 follower, 4 diode)
 has the kit's own self-heating and gets the heating of all the others as a fixed offset (`dtemp`). The mutual
 thermal resistance is that of a point source on a silicon half-space, R(r) = 1 / (2 pi k r), with k = 148
 W/m/K at 300 K scaled as (300/T)^1.3 and taken at the ambient temperature (117.6 W/m/K).
 
 ## At 2 dB compression
 
-The drive is 3.77 dBm available at 60 GHz, where the power testbench's sweep falls 2 dB below its small-signal
-gain of 15.37 dB. At the settled temperatures the gain is 13.42 dB, the output 17.19 dBm and the supply
-current 78.2 mA.
+The drive is 3.78 dBm available at 60 GHz, where the power testbench's sweep falls 2 dB below its small-signal
+gain of 15.36 dB. At the settled temperatures the gain is 13.41 dB, the output 17.19 dBm and the supply
+current 76.1 mA.
 
 | cell | P | self rise | dtemp | junction |
 |---|---|---|---|---|
-| hottest CB, xcb11 | 2.439 mW | 27.97 K | 5.12 K | 118.09 C |
-| hottest CE, xce8 | 1.851 mW | 21.07 K | 4.98 K | 111.05 C |
+| hottest CB, xcb11 | 2.444 mW | 28.02 K | 4.96 K | 117.98 C |
+| hottest CE, xce23 | 1.847 mW | 21.02 K | 4.84 K | 110.87 C |
 
-0 of 30 CB cells lie above the model's 125 C. At idle the hottest CB junction is 117.52 C (xcb8, 2.474 mW), so
+0 of 30 CB cells lie above the model's 125 C. At idle the hottest CB junction is 117.32 C (xcb8, 2.471 mW), so
 the CB cells run cooler at idle than at 2 dB compression.
 
 | budget | value | where | limit |
 |---|---|---|---|
-| CB dissipation, largest | 2.439 mW | xcb11 | about 3 mW |
-| CB heating by the neighbours, largest | 5.28 K | xcb23 | about 6 K |
-| reverse base current of the CB cells, sum | 86.7 uA | all 30 | |
-| reverse base current of one CB cell, largest | 4.02 uA | xcb8 | |
-| pull-down current over the summed reverse base current | 57.7 | 5.00 mA pull-down | at least 3 |
+| CB dissipation, largest | 2.444 mW | xcb11 | about 3 mW |
+| CB heating by the neighbours, largest | 5.10 K | xcb23 | about 6 K |
+| reverse base current of the CB cells, sum | 97.1 uA | all 30 | |
+| reverse base current of one CB cell, largest | 4.40 uA | xcb8 | |
+| pull-down current over the summed reverse base current | 31.3 | 3.04 mA pull-down | at least 3 |
 
 A reverse base current is the current out of a CB base, averaged over the window, and a negative value flows
 in. The pull-down current is what the follower's emitters and the CB bases push into VB2. `fast_hot_p2db.csv`
@@ -37,9 +37,9 @@ heating rise, `dtemp` and junction temperature, and the amplifier's other npn13G
 
 ## Supply overhead at OP1dB
 
-At OP1dB (16.28 dBm out, 1.91 dBm available) the supply draws 67.9 mA, of which the CB collectors carry 60.1
-mA. The overhead is 11.5 % of the supply: the follower's collectors take 6.7 %, and the divider and the CE
-bias 4.8 %. These come from the sweep, whose 1.5 ns steps leave the temperatures short of settled.
+At OP1dB (16.29 dBm out, 1.93 dBm available) the supply draws 66.0 mA, of which the CB collectors carry 60.1
+mA. The overhead is 8.9 % of the supply: the follower's collectors take 4.0 %, and the divider and the CE bias
+4.9 %. These come from the sweep, whose 1.5 ns steps leave the temperatures short of settled.
 
 ## Settling
 
@@ -55,13 +55,13 @@ last pass.
 
 | pass | held | largest dtemp | change | gain | CPU |
 |---|---|---|---|---|---|
-| 0 | no, from idle | 0.000 K |  | 13.38 dB | 43 s |
-| 1 | yes | 5.420 K | 1.144 K | 13.42 dB | 44 s |
-| 2 | yes | 5.605 K | 0.153 K | 13.42 dB | 40 s |
-| 3 | yes | 5.619 K | 0.021 K | 13.42 dB | 40 s |
+| 0 | no, from idle | 0.000 K |  | 13.36 dB | 46 s |
+| 1 | yes | 5.222 K | 1.157 K | 13.41 dB | 50 s |
+| 2 | yes | 5.403 K | 0.147 K | 13.41 dB | 45 s |
+| 3 | yes | 5.418 K | 0.021 K | 13.41 dB | 44 s |
 
-A dwell of 45 ns from idle at the same drive and `dtemp` ends, over its last 2 ns, within 0.214 K of the
-settled value of every cell (largest at xce16, 20.638 K against 20.851 K). Because a dwell approaches from
+A dwell of 45 ns from idle at the same drive and `dtemp` ends, over its last 2 ns, within 0.203 K of the
+settled value of every cell (largest at xce16, 20.617 K against 20.820 K). Because a dwell approaches from
 idle, it is still short of settled by a small fraction of the change since idle.
 
 ## Idle
@@ -74,15 +74,15 @@ dtemp) / (1 + s Rth P) for a change that they share. At 85 C, Vt is 30.9 mV.
 
 | cell | P | Ic | self rise Rth P | dtemp | s | open-loop | loop gain | with neighbours |
 |---|---|---|---|---|---|---|---|---|
-| xcb8 | 2.47 mW | 1.151 mA | 28.1 K | 4.43 K | 1.85 %/K | 1.22 %/K | 0.34 | 0.40 |
-| xce8 | 1.09 mW | 1.138 mA | 12.4 K | 4.30 K | 1.49 %/K | 1.26 %/K | 0.16 | 0.21 |
+| xcb8 | 2.47 mW | 1.148 mA | 28.0 K | 4.27 K | 1.86 %/K | 1.22 %/K | 0.34 | 0.39 |
+| xce8 | 1.09 mW | 1.136 mA | 12.4 K | 4.18 K | 1.50 %/K | 1.26 %/K | 0.16 | 0.21 |
 
 The share is the largest and the smallest cell current of a row as a fraction of the row's mean.
 
 | state | CB largest | CB smallest | CE largest | CE smallest | mean CB current | largest dtemp | hottest junction |
 |---|---|---|---|---|---|---|---|
-| idle | 1.009 | 0.980 | 1.006 | 0.987 | 1.141 mA | 4.88 K | 117.5 C |
-| 2 dB compression | 1.019 | 0.973 | 1.003 | 0.994 | 2.341 mA | 5.62 K | 118.1 C |
+| idle | 1.008 | 0.981 | 1.006 | 0.987 | 1.139 mA | 4.70 K | 117.3 C |
+| 2 dB compression | 1.019 | 0.973 | 1.003 | 0.994 | 2.339 mA | 5.42 K | 118.0 C |
 
 ## Run
 
@@ -93,6 +93,6 @@ mismatch. The idle state is a 20 ns transient without RF, averaged over its last
 stop below 0.1 K of change. The 2 dB compression drive comes from the power testbench's sweep (19 steps of 1.5
 ns after 1 ns of idle) with self-heating alone.
 
-The bench took 623 CPU seconds and 11.6 minutes, at most two ngspice processes at once: 612 s for the
-compressed state with its sweep and checks, 7 s for the idle state with its sensitivity runs.
+The bench took 692 CPU seconds and 12.9 minutes, at most two ngspice processes at once: 675 s for the
+compressed state with its sweep and checks, 11 s for the idle state with its sensitivity runs.
 `cpu_seconds.csv` holds the CPU time of the whole `make thermal`.

@@ -10,11 +10,11 @@ The wired collector's capacitance lies within 5 % of the extracted one's at ever
 
 | corner | extracted C (fF) | wired C (fF) | gap | extracted parallel R (Ohm) | wired parallel R (Ohm) |
 |---|---|---|---|---|---|
-| tt | 178.0 | 179.2 | +0.7 % | 1409 | 1116 |
-| slow_hot | 188.0 | 190.5 | +1.4 % | 920 | 1010 |
-| slow_cold | 185.7 | 187.5 | +1.0 % | 1245 | 1163 |
-| fast_hot | 170.5 | 171.3 | +0.5 % | 1100 | 819 |
-| fast_cold | 169.1 | 169.4 | +0.2 % | 1695 | 907 |
+| tt | 179.5 | 180.7 | +0.7 % | 1371 | 1066 |
+| slow_hot | 189.4 | 192.1 | +1.4 % | 912 | 975 |
+| slow_cold | 187.2 | 189.0 | +1.0 % | 1221 | 1112 |
+| fast_hot | 171.9 | 172.8 | +0.5 % | 1072 | 790 |
+| fast_cold | 170.5 | 170.9 | +0.2 % | 1618 | 873 |
 
 ## Wiring groups taken out at slow_hot
 
@@ -22,9 +22,9 @@ Each run gives the collector's self-admittance as a capacitance with a parallel 
 
 | run | what | collector C (fF) | collector parallel R (Ohm) | coil resonating it (pH) | collector current per base volt (mS) | both base rows (mS) | sections alone (fF) |
 |---|---|---|---|---|---|---|---|
-| views_collector | wired view, R and L of riser, strap rows scaled by 1e-6 | 186.1 | 1594 | 37.8 | 453 | 91.0 +227.0j | 70.1 / 70.0 / 66.5 |
-| views_collector_l | wired view, L of riser, strap rows scaled by 1e-6 | 186.1 | 1071 | 37.8 | 453 | 91.0 +227.1j | 70.0 / 69.9 / 66.4 |
-| views_collector_r | wired view, R of riser, strap rows scaled by 1e-6 | 190.6 | 1499 | 36.9 | 465 | 90.7 +227.1j | 72.0 / 71.9 / 68.2 |
-| views_base | wired view, R and L of neck, base_bus, drop rows scaled by 1e-6 | 190.3 | 586 | 37.0 | 349 | 47.5 +180.0j | 71.8 / 71.8 / 68.0 |
-| views_vb2 | wired view, R and L of unit, vb2_bus, feed, follower, pulldown rows scaled by 1e-6 | 190.5 | 1034 | 36.9 | 465 | 90.9 +227.0j | 71.9 / 69.5 / 68.2 |
-| views_ground | wired view, R and L of emitter, ground, tie rows scaled by 1e-6 | 193.8 | 1120 | 36.3 | 499 | 93.1 +238.0j | 72.2 / 72.3 / 68.4 |
+| views_collector | wired view, R and L of riser, strap rows scaled by 1e-6 | 187.5 | 1520 | 37.5 | 453 | 90.9 +227.0j | 71.0 / 70.1 / 67.0 |
+| views_collector_l | wired view, L of riser, strap rows scaled by 1e-6 | 187.5 | 1035 | 37.5 | 453 | 91.0 +227.1j | 70.9 / 70.0 / 66.9 |
+| views_collector_r | wired view, R of riser, strap rows scaled by 1e-6 | 192.1 | 1428 | 36.6 | 465 | 90.7 +227.0j | 72.9 / 72.0 / 68.8 |
+| views_base | wired view, R and L of neck, base_bus, drop rows scaled by 1e-6 | 191.8 | 575 | 36.7 | 349 | 47.5 +180.0j | 72.8 / 71.9 / 68.6 |
+| views_vb2 | wired view, R and L of unit, vb2_bus, feed, follower, pulldown rows scaled by 1e-6 | 192.0 | 1025 | 36.6 | 465 | 90.9 +227.0j | 72.9 / 69.5 / 68.8 |
+| views_ground | wired view, R and L of emitter, ground, tie rows scaled by 1e-6 | 195.3 | 1076 | 36.0 | 499 | 93.1 +237.9j | 73.1 / 72.4 / 69.0 |
