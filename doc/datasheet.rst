@@ -123,7 +123,7 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - Value
      - Run (extracted core unless named)
    * - CB collector-base peak at 2 dB compression
-     - 3.81 V
+     - 3.82 V
      - ``power_high`` testbench (``vcb_peak_v``), fast_hot at 3.15 V
    * - CB collector-base peak at +8 dBm available
      - 4.20 V
@@ -135,16 +135,16 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - 52 C
      - ``dc`` testbench at tt
    * - hottest CB junction at 2 dB compression, fast_hot, 3.15 V
-     - 118.1 C
+     - 118.0 C
      - ``make thermal`` (``runs/thermal/``), thermal nodes settled, each cell heated by its neighbours
    * - hottest CB junction at idle, fast_hot, 3.15 V
-     - 117.5 C
+     - 117.3 C
      - ``make thermal``, the same run
 
 At 2 dB compression the hottest CB cell dissipates 2.44 mW, a little more than at idle. Into a mismatched
 load at fast_hot and 3.15 V (``make ruggedness``, ``runs/ruggedness/``, four phases a VSWR), the junction
 stays within 125 C for every load up to VSWR 1.5 at the drive of 2 dB compression (up to VSWR 4 at 0, 90
-and 270 degrees, 2 at 180 degrees). At 3 dB more drive the hottest junction passes 125 C even into 50 Ohm,
+and 270 degrees, 1.5 at 180 degrees). At 3 dB more drive the hottest junction passes 125 C even into 50 Ohm,
 so at 85 C with fast devices pa60 must not be driven past 2 dB compression. The CB collector-base peak
 reaches at most 4.81 V there. The transistors were swept to +8 dBm available at every corner without a
 simulation failure, but no damage limit of the input is claimed.
@@ -167,7 +167,7 @@ names pa_core as extracted by Magic.
 
 .. include:: datasheet_table.rst
 
-PAE at OP1dB is least at slow_hot, 10.19 % on the extracted core and 10.43 % in the wired view. The
+PAE at OP1dB is least at slow_hot, 10.53 % on the extracted core and 10.77 % in the wired view. The
 output network brings 64.7 % of the collectors' 60 GHz power to the load (``make fit``,
 ``runs/fit/values.txt``), and the feed coils take most of the rest. The model's peak PAE is set by a
 supply current linear in the output amplitude (see the model section).
@@ -212,8 +212,8 @@ selects the high-range set.
 
 .. code-block:: spice
 
-   .model pa60m pa60 g_high=5.481 vsat_high=2.373 p_high=1.362 iq_high=37.95e-3 kdc_high=14.64e-3
-   + g_low=4.176 vsat_low=2.227 p_low=2.338 iq_low=22.72e-3 kdc_low=21.38e-3
+   .model pa60m pa60 g_high=5.464 vsat_high=2.375 p_high=1.361 iq_high=36.29e-3 kdc_high=14.63e-3
+   + g_low=4.162 vsat_low=2.226 p_low=2.353 iq_low=21.06e-3 kdc_low=21.36e-3
    ndut rfin rfout vcc gnd range pa60m
 
 Load the file in ngspice with ``pre_osdi build/pa60.osdi`` or ``osdi`` in ``.spiceinit``. The

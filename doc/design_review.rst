@@ -223,7 +223,7 @@ run that covers it. "State" says what the project shows today.
      - ``cb_base_shift`` at every corner; ``make thermal`` prints the CB cells' reverse base current at
        2 dB compression at fast_hot and 3.15 V
      - covered: the pull-down is a 670 Ohm rppd, 2.9 mA at fast_hot and 3.15 V at idle and 3.0 mA at 2 dB
-       compression there, against at most 737 uA out of the CB bases within VSWR 3 and 3 dB more drive
+       compression there, against at most 734 uA out of the CB bases within VSWR 3 and 3 dB more drive
        (``make ruggedness``); the overhead is 8.9 % of the supply at OP1dB (``make thermal``)
    * - X4
      - The first thermal run put 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
@@ -261,7 +261,7 @@ run that covers it. "State" says what the project shows today.
      - ``make fit`` (``runs/fit/values.txt``); ``make loadpull`` and ``make loadpull-extracted``; ``make views``
        (``runs/views/``); ``pae_op1db`` and ``wired_pae``; ``tests/test_fit.py``, ``tests/test_views.py``
      - covered by Z1: with the collector in three sections 64.7 % reaches the load and PAE at OP1dB reads
-       10.19 % extracted and 10.43 % wired at slow_hot (design failures, "Collector split into sections for
+       10.53 % extracted and 10.77 % wired at slow_hot with the resized pull-down (design failures, "Collector split into sections for
        one collector node")
    * - Y2
      - The gain falls softly from about 3 dBm out, 4 dB under saturation.
@@ -352,7 +352,7 @@ run that covers it. "State" says what the project shows today.
      - The sizing reads idle, small signal and the ruggedness points, at least three times the largest, and
        the divider is retuned so VB2 holds.
      - ``make thermal``; ``make ruggedness``; ``cb_base_shift``
-     - covered: 670 Ohm, about four times the 737 uA of the ruggedness record at fast_hot and 3.15 V; the
+     - covered: 670 Ohm, about four times the 734 uA of the ruggedness record at fast_hot and 3.15 V; the
        divider's diodes are two chains, so VB2 moves by under 2 mV at every corner on the schematic; the VB2
        shift row holds (design failures, "Follower current held by a pull-down sized for the old bias")
    * - Z10

@@ -341,9 +341,10 @@ PAE at OP1dB now meets its row at slow_hot in both views with about 0.2 point of
 aim of 10.8 %, and ten mismatch samples at slow_hot read 9.93 to 10.40 % (``make mismatch``), two of them
 under 10 %. The sections are not loaded exactly alike under drive: in a dwell at 2 dB compression at
 fast_hot, 85 C and 3.15 V the centre section's collector-base peak reads 3.81 V against 3.56 and 3.48 V
-on the outer two, so the power testbench takes the collector-base peak on the centre section. The sweep shows a soft gain: 12.2 dB small-signal, 11.2 dB at 0 dBm available, because the
-supply current rises from 35.8 mA at idle to 43 mA at OP1dB. The follower and the divider take about 4 mA
-of the supply at slow_hot, which a smaller pull-down would give back (see the pending list).
+on the outer two, so the power testbench takes the collector-base peak on the centre section.
+
+The sweep shows a soft gain: 12.2 dB small-signal, 11.2 dB at 0 dBm available, because the supply current rises from 35.8 mA at idle to 43 mA at OP1dB. The follower and the divider take about 4 mA
+of the supply at slow_hot, which a smaller pull-down would give back (next entry).
 
 Follower current held by a pull-down sized for the old bias
 -----------------------------------------------------------
@@ -361,11 +362,14 @@ pull-down is a 670 Ohm rppd (2.7 by 6.64 um, 1.1 mA/um at fast_hot and 3.15 V ag
 of 1.2 mA/um). On the schematic VB2 stays within 2 mV of its old value at every corner and at 85 C with
 3.15 V, the follower runs at 2.1 to 2.7 mA, and the pull-down carries 2.1 to 2.9 mA. The VB2 shift at
 fast_hot, 85 C and 3.15 V reads 11.8 mV against 10.3 mV before, and PAE at OP1dB at slow_hot 10.65 %
-against 10.19 % (``signoff sim`` of ``power_high`` on the drawn core).
+against 10.19 % (``signoff sim`` of ``power_high`` on the drawn core). With the matches refitted on this core
+(next entry), ``make release`` reads the VB2 shift at 12.2 mV, PAE at OP1dB at 10.53 % extracted and 10.77 %
+wired at slow_hot, and the overhead at OP1dB at fast_hot and 3.15 V falls from 11.5 to 8.9 % of the supply
+(``make thermal``).
 
 Two faults of the first redraw were caught by the checks. The longer pull-down's top pad overlapped a CB
 riser on Metal2 and joined VB2 to coll1, which DRC passed as one shape and LVS reported as the ports
-shorted; the pull-down was made wider and shorter and moved clear of the riser. The extraction then named
+shorted; the pull-down was made narrower and shorter and moved clear of the riser. The extraction then named
 the two chains' middle nets after a device terminal, so the thermal testbench could not pair the diode cells
 with the schematic's by their nets; the nets are now labelled in the drawing.
 

@@ -36,34 +36,33 @@ transistor sweeps. The datasheet (`doc/datasheet.rst`) gives min, typical and ma
 | figure | extracted view (bench, worst, where) | wired view (bench, worst, where) | limit |
 |---|---|---|---|
 | transducer gain at 60 GHz, high range | power_high, 12.3 dB, slow_hot | | at least 8 dB |
-| S21, 57 to 66 GHz, least | sparam, 11.7 dB, slow_hot | wired_sparam, 11.1 dB, slow_hot | at least 8 dB |
-| S11, 57 to 66 GHz, largest | sparam, -9.78 dB, fast_cold | wired_sparam, -8.60 dB, fast_cold | at most -8 dB |
-| S22, 57 to 66 GHz, largest | sparam, -8.70 dB, slow_cold | wired_sparam, -8.39 dB, fast_hot | at most -8 dB |
+| S21, 57 to 66 GHz, least | sparam, 11.6 dB, slow_hot | wired_sparam, 11.1 dB, slow_hot | at least 8 dB |
+| S11, 57 to 66 GHz, largest | sparam, -10.28 dB, fast_cold | wired_sparam, -8.53 dB, fast_cold | at most -8 dB |
+| S22, 57 to 66 GHz, largest | sparam, -8.63 dB, slow_cold | wired_sparam, -8.54 dB, slow_hot | at most -8 dB |
 | OP1dB at 60 GHz, high range | power_high, 11.3 dBm, slow_cold | wired_power, 11.3 dBm, slow_cold | at least 8 dBm |
-| PAE at OP1dB, high range | power_high, 10.19 %, slow_hot | wired_power, 10.43 %, slow_hot | at least 10 % |
-| mu, 1 to 120 GHz | sparam, 1.0158 low range, fast_cold 2.85 V | wired_sparam at twice the table, 1.0039, fast_cold | above 1 |
+| PAE at OP1dB, high range | power_high, 10.53 %, slow_hot | wired_power, 10.77 %, slow_hot | at least 10 % |
+| mu, 1 to 120 GHz | sparam, 1.0160 low range, fast_cold 2.85 V | wired_sparam at twice the table, 1.0086, fast_cold | above 1 |
 | bias loop phase margin, both ranges | bias_loop, 52.1 deg, fast_hot | not run | at least 45 deg |
-| transducer gain at 60 GHz, low range | power_low, 10.1 dB, slow_hot | not run | at least 5 dB |
-| OP1dB at 60 GHz, low range | power_low, 8.41 dBm, slow_cold | not run | at least 3 dBm |
-| VB2 shift, idle to 2 dB compression | power_high, 10.3 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
-| idle DC power, high range | dc, 120.7 mW, tt sample 4 | not run | at most 180 mW |
-| low-range over high-range DC power | dc, 0.636, tt sample 7 | not run | at most 0.65 |
-| core current, high and low range | dc, 27.1 to 33.2 mA and 14.9 to 17.2 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
+| transducer gain at 60 GHz, low range | power_low, 10.0 dB, slow_hot | not run | at least 5 dB |
+| OP1dB at 60 GHz, low range | power_low, 8.42 dBm, slow_cold | not run | at least 3 dBm |
+| VB2 shift, idle to 2 dB compression | power_high, 12.2 mV, fast_hot 85 C 3.15 V | not run | at most 30 mV |
+| idle DC power, high range | dc, 117.6 mW, tt sample 4 | not run | at most 180 mW |
+| low-range over high-range DC power | dc, 0.618, tt sample 7 | not run | at most 0.65 |
+| core current, high and low range | dc, 27.3 to 33.8 mA and 15.0 to 17.6 mA, tt | not run | 24 to 38 mA, 12 to 19 mA |
 | ringing after power-up, no drive | powerup, 0.0085 mV at RFOUT, fast_cold; the odd mode of the sections is excited only by their asymmetry | not run | at most 1 mV |
-| model against transistors, gain up to 1 dB compression | model, 0.27 dB, fast_hot | | at most 0.5 dB |
+| model against transistors, gain up to 1 dB compression | model, 0.26 dB, fast_hot | | at most 0.5 dB |
 | model small-signal gain, high range | model, 12.2 dB, slow_hot | | at least 8 dB |
 | model OP1dB, high range | model, 11.2 dBm, slow_cold | | at least 8 dBm |
-| Psat and peak PAE, model (stretch) | model, 17.6 dBm and 20.9 %, tt | | 14 dBm, 20 % |
+| Psat and peak PAE, model (stretch) | model, 17.6 dBm and 21.4 %, tt | | 14 dBm, 20 % |
 
-Figures come from a whole `signoff run signoff/pa60.toml` on this design (extracted core, or the wired
-view of `bench/wired.py`), whose specification rows took 698 s and faults 242 s on 8 cores, with other
-records running beside it. Every row is met, and all four faults are caught. `make release`
-(`runs/release/`, `signoff run --release` on each configuration) reads SIGNOFF PASS for pa60 and for
-pa_core. The clean-clone `.ci/run` of this design (HOME empty, 8 cores) took 925 s, read SIGNOFF PASS for
-both configurations with 283 tests passed, and gave the same figures. Ten mismatch samples of the power
-sweep at slow_hot (`make mismatch`) read PAE at OP1dB of 9.93 to 10.40 %, so the margin on that row is open
-in `signoff/pending`. The power figures come from 1 ns drive steps at an ngspice reltol of 1e-4 (design
-failures, "Newton tolerance drifting the power sweep").
+Figures come from a whole `signoff run signoff/pa60.toml --release` on this design (extracted core, or the
+wired view of `bench/wired.py`) made by `make release`, whose specification rows took 981 s and faults 278 s
+on 8 cores, with other records running beside it. Every row is met, all four faults are caught, and the
+release run reads SIGNOFF PASS for pa60 and for pa_core (`runs/release/`). Ten mismatch samples of the
+power sweep at slow_hot (`make mismatch`) read PAE at OP1dB of 10.31 to 10.86 %, all over the row's 10 %,
+while the nominal 10.53 % stays under the plan's aim of 10.8 % (pending list). The power figures come from
+1 ns drive steps at an ngspice reltol of 1e-4 (design failures, "Newton tolerance drifting the power
+sweep").
 
 ## Layout
 
@@ -120,15 +119,15 @@ power reaching the load, with S11 and S22 of at most -8.5 dB in both views at al
 9 dB and at least 38 Ohm presented to the three collectors together. The three feed coils are one value,
 and the centre section's dc block has the reactance of an outer one plus its combiner line, so each
 section sees the same load. `runs/fit/values.txt` keeps the values and each element's share at 60 GHz:
-64.8 % reaches the load, and the feed coils take 27.7 %, the feedback 3.0 %, the pad resistor 2.1 % and
+64.7 % reaches the load, and the feed coils take 27.8 %, the feedback 2.9 %, the pad resistor 2.1 % and
 the lines and dc blocks 2.5 %. The fit's nodal model takes the kit's cap_cmim and rppd at each corner,
 including the end capacitance of the feedback rppd, and reads S11 and S22 within 0.02 dB of `sparam`
 and `wired_sparam`.
 
 `make views` (`runs/views/`) reads the core's Y-parameters at 60 GHz with the three sections driven
 together, at every corner in both views, and at slow_hot in the wired view with each group of wiring rows
-taken out in turn. The wired collector lies within 1.4 % of the extracted one at every corner (190.5 fF
-against 188.0 fF at slow_hot), so one network serves both views. The centre-fed strap of the drawing
+taken out in turn. The wired collector lies within 1.4 % of the extracted one at every corner (192.1 fF
+against 189.4 fF at slow_hot), so one network serves both views. The centre-fed strap of the drawing
 before put about 10 pH between the devices and the match's join and read 228 fF against 172 fF (design
 failures, "Collector split into sections for one collector node").
 
@@ -141,24 +140,34 @@ slow_hot. At OP1dB the collector trough reaches VB2 and the collector's fundamen
 the core's DC current, so the stage is at its knee and its class-A current limit together, and the CE base
 level moves by only 3 mV (the ballast of the CE bias is 40 Ohm for that). `make thermal` settles every
 cell's thermal node at 2 dB compression at fast_hot and 3.15 V with the heating of its neighbours: the
-hottest CB junction is 118.1 C there (2.44 mW a cell, 17.2 dBm out) and 117.5 C at idle, within the model's
-125 C. The CB bases push 88 uA out on the sum at that point, against a 5.0 mA pull-down, and the overhead
-(follower, divider and CE bias) is 11.5 % of the supply at OP1dB, within the plan's 12 %. `make ruggedness`
+hottest CB junction is 118.0 C there (2.44 mW a cell, 17.2 dBm out) and 117.3 C at idle, within the model's
+125 C. The CB bases push 97 uA out on the sum at that point, against the 3.0 mA that the pull-down draws
+there, and the overhead (follower, divider and CE bias) is 8.9 % of the supply at OP1dB. `make ruggedness`
 drives the amplifier at fast_hot and 3.15 V into loads of VSWR up to 4 at four phases. At the drive of
 2 dB compression the junction stays within 125 C up to VSWR 1.5 at every phase (VSWR 4 at 0, 90 and 270
-degrees, 2 at 180 degrees), and at 3 dB more drive even 50 Ohm takes it past 125 C, because the sectioned
+degrees, 1.5 at 180 degrees), and at 3 dB more drive even 50 Ohm takes it to 126.0 C, because the sectioned
 core delivers 1.4 dB more at 2 dB compression than the drawing before. The CB collector-base peak reaches
-at most 4.81 V, under the model's 5.1 V. The summed reverse base current of the CB cells is at most 737 uA
-within VSWR 3 and 3 dB over 2 dB compression, so a pull-down of about 2.2 mA would hold three times it;
-the drawn 5 mA stays for now (pending list).
+at most 4.81 V, under the model's 5.1 V. The summed reverse base current of the CB cells is at most 734 uA
+within VSWR 3 and 3 dB over 2 dB compression, and the pull-down carries about four times it.
 
 The load-pull records (`make loadpull`, `make loadpull-extracted`) give each collector section its own feed
-path and its own copy of the Q = 10 tuner at three times the grid's load. They were not rerun on the
-sectioned core: `runs/loadpull/` and `runs/loadpull_extracted/` still hold the centre-fed core's sweeps
-(best PAE at OP1dB at slow_hot 14.2 % at 23.7 Ohm wired and 12.0 % at 35.2 Ohm extracted), and four grid
-points tried on the sectioned core read at most 7.3 %, because the grid was centred for the earlier
-collector. The landed network presents 38 Ohm, chosen from the power testbenches at slow_hot (design
-failures, "Collector split into sections for one collector node").
+path and its own copy of the Q = 10 tuner at three times the grid's load. The three feed paths in parallel
+shunt the joined collectors with about 25 pH, so the grid of 37 loads is centred on capacitive tuners
+(reflection -0.3 - j0.375), and the drive goes on to +5 dBm, because at fast_hot the loads near the optimum
+compress by 1 dB only at 1.9 to 3.3 dBm available. Each record's README gives the optima of every corner and
+whether they lie inside the grid. At slow_hot both optima fall on one grid point in each view:
+
+| view | PAE at OP1dB | OP1dB | collector load, series form | parallel form |
+|---|---|---|---|---|
+| wired | 10.8 % | 11.34 dBm | 3.9 + j10.3 Ohm | 30.9 Ohm with -225 fF |
+| extracted | 10.7 % | 11.38 dBm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193 fF |
+
+The two optimum loads lie 13 % apart as impedances, and their parallel resistance agrees within 1 %. They sit
+on neighbouring grid points, 32 fF apart, because PAE changes little along the capacitance, and the loads
+within 1 point of the best PAE lie between 27 and 41 Ohm in both views. The landed network presents 38.2 Ohm
+with -174 fF (`runs/fit/values.txt`), chosen from the power testbenches at slow_hot for S22 and gain as well
+as PAE (design failures, "Collector split into sections for one collector node"), and the power testbenches
+read 10.53 % and 10.77 % with it at slow_hot.
 
 ## Use
 

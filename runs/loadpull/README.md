@@ -2,66 +2,72 @@
 # Collector load-pull at 60 GHz, wired view
 
 The wired core of `bench/wired.py` (the schematic `pa_core` with every path of `layout/wiring.csv` as its
-resistance and inductance, and every extracted capacitor between its own two nets) is loaded at its collector
-by a lumped two-element tuner in place of `match_out`. The collector feed coil of `match_out` stays (40.41 pH
-with 1.52 Ohm, as in signoff's netlist), and every tuner coil has the series resistor for Q = 10 at 60 GHz.
-`match_in` and `ce_bias` are those of the netlist. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF
-and by 10 pF with 7 Ohm, and the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. An
-EMF behind 50 Ohm drives `match_in`.
+resistance and inductance, and every extracted capacitor between its own two nets) is loaded at its three
+collector sections (`coll1`, `coll2`, `coll3`) by lumped two-element tuners in place of `match_out`. Every
+section has its own copy of the tuner, which presents three times the grid's load at the section's port, and
+the three tuner outputs join at the 50 Ohm load, so the joined collectors see the grid's load. Every section
+also keeps its feed path of `match_out`, a feed line of 18.3 pH with 0.11 Ohm and a feed coil of 67.99 pH with
+2.563 Ohm to VCC, as in signoff's netlist. Every tuner coil has the series resistor for Q = 10 at 60 GHz.
+`match_in`, `ce_bias` and `feedback` are those of the netlist, and `feedback` is driven from the load node,
+which stands for `rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm,
+and the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. An EMF behind 50 Ohm drives
+`match_in`.
 
-Each load point is one transient whose available power steps from -20 to +2 dBm in 11 steps of 1 ns, measured
+Each load point is one transient whose available power steps from -20 to +5 dBm in 13 steps of 1 ns, measured
 by `measure/power.py` over the last 30 periods of each step. OP1dB and PAE are taken at the 50 Ohm load, so
-they include the tuner's loss. S22 is an AC estimate from 57 to 66 GHz with the tuner as the output match. The
-grid holds 37 points, hexagonal in the reflection plane with a pitch of 0.125 within 0.375 of -0.25 + j0.1,
-and spans 11 to 63 Ohm with -19 to 32 Ohm reactance. `contours.png` draws OP1dB and PAE at OP1dB over the
-tuner impedance at each corner, and `CORNER.csv` lists every point.
+they include the tuners' loss. S22 is an AC estimate at the load port from 57 to 66 GHz with the tuners as the
+output match. The grid holds 37 points, hexagonal in the reflection plane with a pitch of 0.125 within 0.375
+of -0.3 - j0.375, and spans 5 to 44 Ohm with -41 to -2 Ohm reactance. `contours.png` draws OP1dB and PAE at
+OP1dB over the tuners' impedance at each corner, and `CORNER.csv` lists every point.
 
 ## Optimum loads
 
-The tuner impedance is taken at the collector without the feed coil. The collector load is the tuner with the
-feed coil in parallel, given in series form and as a parallel R and C, where a negative C is an inductive
-susceptance.
+The tuner impedance is that of the three tuners at the joined collectors without the feed paths, and each
+section's port sees three times it. The collector load is the tuners with the three feed paths in parallel, at
+the joined collectors, given in series form and as a parallel R and C, where a negative C is an inductive
+susceptance. The tuner elements of `CORNER.csv` are those of one section.
 
 | corner | optimum | point | tuner | collector load | parallel form | gain | OP1dB | PAE at OP1dB | S22 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | OP1dB | 20 | 29.5 + j6.4 Ohm | 5.3 + j10.1 Ohm | 24.2 Ohm with -205.6 fF | 18.46 dB | 14.38 dBm | 19.8 % | -5.0 dB |
-| tt | PAE at OP1dB | 20 | 29.5 + j6.4 Ohm | 5.3 + j10.1 Ohm | 24.2 Ohm with -205.6 fF | 18.46 dB | 14.38 dBm | 19.8 % | -5.0 dB |
-| slow_hot | OP1dB | 15 | 24.3 + j11.8 Ohm | 4.5 + j9.3 Ohm | 23.7 Ohm with -229.9 fF | 15.34 dB | 12.26 dBm | 14.2 % | -5.6 dB |
-| slow_hot | PAE at OP1dB | 15 | 24.3 + j11.8 Ohm | 4.5 + j9.3 Ohm | 23.7 Ohm with -229.9 fF | 15.34 dB | 12.26 dBm | 14.2 % | -5.6 dB |
-| fast_hot | OP1dB | 6 | 16.4 + j4.4 Ohm | 5.6 + j7.3 Ohm | 15.2 Ohm with -227.9 fF | 17.64 dB | 16.42 dBm | 22.1 % | -4.1 dB |
-| fast_hot | PAE at OP1dB | 13 | 22.3 + j5.3 Ohm | 5.6 + j8.8 Ohm | 19.5 Ohm with -213.6 fF | 18.51 dB | 16.07 dBm | 22.5 % | -5.7 dB |
+| tt | OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 14.52 dB | 13.92 dBm | 16.5 % | -6.3 dB |
+| tt | PAE at OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 14.52 dB | 13.92 dBm | 16.5 % | -6.3 dB |
+| slow_hot | OP1dB | 27 | 27.2 - j24.6 Ohm | 3.9 + j10.3 Ohm | 30.9 Ohm with -225.1 fF | 11.93 dB | 11.34 dBm | 10.8 % | -8.4 dB |
+| slow_hot | PAE at OP1dB | 27 | 27.2 - j24.6 Ohm | 3.9 + j10.3 Ohm | 30.9 Ohm with -225.1 fF | 11.93 dB | 11.34 dBm | 10.8 % | -8.4 dB |
+| fast_hot | OP1dB | 15 | 15.6 - j17.3 Ohm | 6.1 + j10.5 Ohm | 24.4 Ohm with -189.1 fF | 14.52 dB | 16.73 dBm | 21.8 % | -6.8 dB |
+| fast_hot | PAE at OP1dB | 15 | 15.6 - j17.3 Ohm | 6.1 + j10.5 Ohm | 24.4 Ohm with -189.1 fF | 14.52 dB | 16.73 dBm | 21.8 % | -6.8 dB |
 
 The breadth of each optimum is given by the loads whose OP1dB lies within 0.2 dB of the best, and by those
 whose PAE at OP1dB lies within 1 percentage point of the best, as tuner impedance and as the parallel form at
-the collector.
+the joined collectors.
 
 | corner | OP1dB within 0.2 dB | PAE at OP1dB within 1 point |
 |---|---|---|
-| tt | 3 loads, 22 to 29 Ohm with 5 to 12 Ohm reactance, or 19 to 24 Ohm with -230 to -206 fF | 3 loads, 24 to 34 Ohm with -1 to 12 Ohm reactance, or 24 to 26 Ohm with -230 to -186 fF |
-| slow_hot | 5 loads, 19 to 32 Ohm with 6 to 19 Ohm reactance, or 24 to 29 Ohm with -256 to -206 fF | 6 loads, 19 to 38 Ohm with 6 to 19 Ohm reactance, or 24 to 29 Ohm with -256 to -201 fF |
-| fast_hot | 3 loads, 13 to 16 Ohm with -5 to 8 Ohm reactance, or 15 to 16 Ohm with -281 to -140 fF | 5 loads, 16 to 26 Ohm with -0 to 10 Ohm reactance, or 15 to 21 Ohm with -249 to -184 fF |
+| tt | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -225 to -193 fF | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -225 to -193 fF |
+| slow_hot | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -225 to -193 fF | 8 loads, 14 to 35 Ohm with -34 to -20 Ohm reactance, or 27 to 41 Ohm with -241 to -193 fF |
+| fast_hot | 2 loads, 16 to 27 Ohm with -17 to -17 Ohm reactance, or 24 to 26 Ohm with -230 to -189 fF | 2 loads, 16 to 21 Ohm with -20 to -17 Ohm reactance, or 24 to 27 Ohm with -210 to -189 fF |
 
-Over the 3 corners, point 15 (24.3 + j11.8 Ohm, or 23.7 Ohm with -229.9 fF at the collector) gives the highest
-OP1dB at the worst corner, 12.26 dBm at slow_hot. No load brings S22 to -8 dB with the tuner as the output
-match, so the output match must add loss or a second section.
+Every optimum lies inside the outer ring of the grid. Over the 3 corners, point 27 (27.2 - j24.6 Ohm, or 30.9
+Ohm with -225.1 fF at the joined collectors) gives the highest OP1dB at the worst corner, 11.34 dBm at
+slow_hot. S22 with the tuners as the output match reaches -8 dB on some load at tt and slow_hot and fast_hot.
 
 ## Run
 
-`make loadpull` runs `signoff sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j 
-3 --out build/signoff/loadpull`, 3 corners at once with 2 ngspice runs at once in each, and gathers the
-corners' `loadpull.csv` into this folder. signoff's log is `sim.log`, and signoff exited with status 0. The
-ngspice runs took 25324 CPU seconds in all.
+`make loadpull` runs
+`signoff sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j 3 --out build/signoff/loadpull`,
+3 corners at once with 2 ngspice runs at once in each, and gathers the corners' `loadpull.csv` into this
+folder. signoff's log is `sim.log`, and signoff exited with status 0. The ngspice runs took 14855 CPU seconds
+in all.
 
 | corner | ok | unreachable | failed | ngspice CPU |
 |---|---|---|---|---|
-| tt | 37 | 0 | 0 | 8857 s |
-| slow_hot | 37 | 0 | 0 | 6309 s |
-| fast_hot | 37 | 0 | 0 | 10158 s |
+| tt | 37 | 0 | 0 | 5210 s |
+| slow_hot | 37 | 0 | 0 | 3928 s |
+| fast_hot | 37 | 0 | 0 | 5716 s |
 
-The transient of point 9 at tt, point 31 at fast_hot stalled on its last time point, after every measured
-window, and was repeated with a longer tail. The CPU time of such a point counts both runs.
+The transient of point 10 at tt stalled on its last time point, after every measured window, and was repeated
+with a longer tail. The CPU time of such a point counts both runs.
 
 slow_cold, fast_cold and the low range were not run. Neither mismatch nor the stability of the amplifier on
-these loads was checked, and the harmonic loads are whatever the two tuner elements give. The collector
-loading and the wire capacitance of `match_out` are left out with the rest of it, and the wired view has no
-mutual inductance.
+these loads was checked, and the harmonic loads are whatever the two tuner elements give. The line capacitance
+of `match_out` is left out with the rest of it, the tuners are designed without the loading of `feedback` at
+the load node, and the wired view has no mutual inductance.
