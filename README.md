@@ -62,7 +62,8 @@ release run reads SIGNOFF PASS for pa60 and for pa_core (`runs/release/`). Ten m
 power sweep at slow_hot (`make mismatch`) read PAE at OP1dB of 10.31 to 10.86 %, all over the row's 10 %,
 while the nominal 10.53 % stays under the plan's aim of 10.8 % (pending list). The power figures come from
 1 ns drive steps at an ngspice reltol of 1e-4 (design failures, "Newton tolerance drifting the power
-sweep").
+sweep"). The clean-clone `.ci/run` of this design (git clone, HOME an empty folder, CI=true, 8 cores)
+took 1056 s, read SIGNOFF PASS for both configurations with 290 tests passed, and gave the same figures.
 
 ## Layout
 
