@@ -8,7 +8,7 @@ rpad pad_q gnd 2.400
 
 * the input splits at the pad, one branch a core row, so that no feed crosses the array
 * dc blocks, the series arms
-xcblka rfin base_lower cap_cmim w=5.93e-6 l=5.93e-6 ; 55 fF
+xcblka rfin base_lower cap_cmim w=5.93e-6 l=5.93e-6 ; 54 fF
 xcblkb rfin base_upper cap_cmim w=5.93e-6 l=5.93e-6
 
 * shunt coils at the bases to the bias feed, Q = 10
