@@ -105,7 +105,7 @@ ruggedness: osdi
 	  awk '/^[0-9.]+ [0-9.]+$$/ {printf "ruggedness,%.1f\n", $$1 + $$2}' build/ruggedness.time; } > runs/ruggedness/cpu_seconds.csv
 	@cat runs/ruggedness/cpu_seconds.csv
 
-# mu to 300 GHz in the wired view with the wiring table scaled 0 to 4, every corner
+# mu to 300 GHz in the wired view with the wiring table and the ground return scaled 0 to 4, every corner
 # the record targets keep signoff's log and exit status, since a missed row is a result worth keeping
 margins:
 	@mkdir -p runs/margins

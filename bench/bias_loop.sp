@@ -10,10 +10,10 @@
 * pa60 with the bias loop brought out
 * the body must stay equal to pa60's, apart from the two loop ports
 .subckt pa60_loop rfin rfout vcc gnd iref range drive gate
-xin rfin base_lower base_upper feed gnd match_in
+xin rfin base_lower base_upper feed gnd core_gnd match_in
 xbias feed vcc gnd iref range drive gate ce_bias
 xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd pa_core
-xout coll1 coll2 coll3 rfout vcc gnd match_out
+xout coll1 coll2 coll3 rfout vcc gnd core_gnd match_out
 xfb rfout base_lower base_upper gnd feedback
 lret core_gnd ret {0.6p*wire_scale}
 rret ret gnd 2m

@@ -50,14 +50,14 @@ def surroundings(netlist):
 
     return f"""
 * supply decoupling as in match_out
-xcrf vcc 0 {parameters(match_out, "xcrf", 2)}
+xcrf vcc core_gnd {parameters(match_out, "xcrf", 2)}
 xcdec vcc dec {parameters(match_out, "xcdec", 2)}
-xrdamp dec 0 0 {parameters(match_out, "xrdamp", 3)}
+xrdamp dec core_gnd core_gnd {parameters(match_out, "xrdamp", 3)}
 
 * ce bias and its feed decoupling as in match_in
 xbias feed vcc 0 iref range loop loop ce_bias
-xcfeda feed 0 {parameters(match_in, "xcfeda", 2)}
-xcfedb feed 0 {parameters(match_in, "xcfedb", 2)}
+xcfeda feed core_gnd {parameters(match_in, "xcfeda", 2)}
+xcfedb feed core_gnd {parameters(match_in, "xcfedb", 2)}
 
 * dc paths of the base coils and the collector coils
 lbiasa feed biasa_q {CHOKE}
@@ -115,7 +115,12 @@ def wired_core(netlist, table, drop=None):
     return wired.wired_core(schematic, rows, netlist, 1.0), "pa_core_wired"
 
 
-def deck(netlist, core, start, stop, points):
+# The views compare the drawn core alone, so they may hold its ports to the core's own ground and leave
+# out the return of pa60.sp, which lies outside the drawing and is the same in both views.
+CORE_GROUND = "rret core_gnd 0 1u"
+
+
+def deck(netlist, core, start, stop, points, core_ground=False):
     text, name = core
     count = len(PORTS) + 1
     vectors = " ".join(f"S_{i}_{j}" for i in range(1, count) for j in range(1, count))
@@ -136,7 +141,7 @@ vrange range 0 {{vlogic}}
 {surroundings(netlist)}
 * core and its ground return
 xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd {name}
-{ground_return()}
+{CORE_GROUND if core_ground else ground_return()}
 
 * 50 ohm ports through dc blocks
 {ports}
@@ -208,6 +213,8 @@ def main():
     parser.add_argument("--start", type=float, default=40e9)
     parser.add_argument("--stop", type=float, default=80e9)
     parser.add_argument("--points", type=int, default=81)
+    parser.add_argument("--core-ground", action="store_true",
+                        help="ports held to the core's own ground, without the return of pa60.sp")
     parser.add_argument("--drop", help="wiring rows to scale by a millionth in the wired view, as PREFIX[,PREFIX...]:rl|r|l")
     args = parser.parse_args()
     if args.drop and not args.wired:
@@ -219,7 +226,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     subckt(netlist, "pa_core")
     core = wired_core(netlist, args.table, args.drop) if args.wired else ("", "pa_core")
-    network = run(folder, deck(netlist, core, args.start, args.stop, args.points), args.points)
+    network = run(folder, deck(netlist, core, args.start, args.stop, args.points, args.core_ground), args.points)
 
     s21 = np.interp(F0, network.f, np.abs(network.s[:, 1, 0]))
     print(f"s21_core_60_db = {20 * np.log10(s21):.4f}")

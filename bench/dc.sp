@@ -25,7 +25,7 @@ bambient ambient 0 v=temper
 .control
 set num_threads=1
 * every node, so the post finds each device's thermal node whatever the extraction names it
-save all @r.xdut.xout.rfeed1[i] @r.xdut.xout.rfeed2[i] @r.xdut.xout.rfeed3[i]
+save all @r.xdut.xout.rfeed1[i] @r.xdut.xout.rfeed2[i] @r.xdut.xout.rfeed3[i] @r.xdut.rret[i]
 set filetype=ascii
 
 * high range
@@ -35,13 +35,16 @@ let psup = -i(vsup)*v(sup)
 let icoil = -(@r.xdut.xout.rfeed1[i] + @r.xdut.xout.rfeed2[i] + @r.xdut.xout.rfeed3[i])
 meas tran pdc_high avg psup from=20n to=30n
 meas tran icore_high avg icoil from=20n to=30n
+meas tran iret_high avg @r.xdut.rret[i] from=20n to=30n
 meas tran vb2_v avg v(xdut.xcore.vb2) from=20n to=30n
 meas tran vcbe_v avg v(xdut.xcore.mid) from=20n to=30n
 meas tran ambient avg v(ambient) from=20n to=30n
 let pdc_high_mw = pdc_high*1e3
 let icore_high_ma = icore_high*1e3
+let return_share = iret_high/icore_high
 print pdc_high_mw
 print icore_high_ma
+print return_share
 set pdc_high_w = "$&pdc_high"
 
 * low range

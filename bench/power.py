@@ -36,12 +36,11 @@ STARTS = (-12.0, -2.0, 8.0)
 # A transient is causal, so a sweep cut short holds the same steps, to the last printed digit, as the
 # first steps of the full sweep from the same start (compared at tt on the extracted core, with 1.5 ns
 # and with 1 ns steps). Where a run needs only its 1 dB point, the first sweep from each start therefore
-# stops at the drive by which that point is passed at every corner with a step or two to spare: -1 dBm
-# in the wired view (passed by -3 dBm at slow_hot, the latest) and 0 dBm on the extracted core (by
-# -2 dBm at slow_hot, outside the dwell's condition). The full sweep follows only where the short one
-# falls short. The low range (passed only by +4 dBm at fast_hot) and the runs with a dwell (2 dB by
-# +3 dBm) sweep in full.
-REACH_DBM = {"wired": -1.0, "extracted": 0.0}
+# stops at the drive by which that point is passed at every corner: +4 dBm in both views (passed by
+# +3 dBm on the extracted core and by +4 dBm in the wired view, both at fast_hot, the latest). The full
+# sweep follows only where the short one falls short. The low range and the runs with a dwell (2 dB)
+# sweep in full.
+REACH_DBM = {"wired": 4.0, "extracted": 4.0}
 
 
 # a time on the femtosecond grid, so that the last window's end and the transient's stop are one float

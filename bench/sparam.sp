@@ -22,10 +22,10 @@ xdut rfin rfout vcc 0 iref range pa60
 
 .control
 set num_threads=1
-sp lin 239 1e9 120e9
+sp lin 1191 1e9 120e9
 wrs2p high.s2p
 alter vrange dc = 0
-sp lin 239 1e9 120e9
+sp lin 1191 1e9 120e9
 wrs2p low.s2p
 .endc
 .end

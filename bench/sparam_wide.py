@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # the s-parameter testbench, swept to 300 GHz for the datasheet's mu curve
-SWEEP = "sp lin 599 1e9 300e9"
+SWEEP = "sp lin 2991 1e9 300e9"
 
 
 def main():

@@ -437,7 +437,7 @@ def main():
     parser.add_argument("--table", default=str(ROOT / "layout" / "wiring.csv"))
     parser.add_argument("--scale", type=float, nargs="+")
     parser.add_argument("--stop", type=float, default=120e9)
-    parser.add_argument("--points", type=int, default=239)
+    parser.add_argument("--points", type=int, default=1191)
     args = parser.parse_args()
 
     standard = args.scale is None

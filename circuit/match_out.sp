@@ -1,6 +1,6 @@
 * pa60 output match: the three collector sections to 50 Ohm, collector feed and supply decoupling
 
-.subckt match_out coll1 coll2 coll3 rfout vcc gnd
+.subckt match_out coll1 coll2 coll3 rfout vcc gnd core_gnd
 
 * Each section's feed coil and dc block join at its port on the collector strap, and their two lines
 * run apart from there to the core's edge. The lines are TopMetal2, estimated by the wiring table's rule
@@ -15,12 +15,12 @@ lfline3 coll3 fline3_r {18.3p*wire_scale}
 rfline3 fline3_r fline3 0.11
 
 * feed coils, Q = 10 at 60 GHz
-lfeed1 fline1 feed1_q 67.99p                     ; with its line, resonates the section's collector
-rfeed1 feed1_q vcc 2.563
-lfeed2 fline2 feed2_q 67.99p
-rfeed2 feed2_q vcc 2.563
-lfeed3 fline3 feed3_q 67.99p
-rfeed3 feed3_q vcc 2.563
+lfeed1 fline1 feed1_q 68.72p                     ; with its line, resonates the section's collector
+rfeed1 feed1_q vcc 2.591
+lfeed2 fline2 feed2_q 68.72p
+rfeed2 feed2_q vcc 2.591
+lfeed3 fline3 feed3_q 68.72p
+rfeed3 feed3_q vcc 2.591
 
 * block lines, 40 um of 8 um TopMetal2, 30 um of it over TopMetal1 (14.5 pH, 0.06 Ohm, 5 fF)
 lbline1 coll1 bline1_r {14.5p*wire_scale}
@@ -44,10 +44,11 @@ rcomb3 comb3_r rfout 0.06
 * low-frequency loss at the pad keeps mu above 1 where the dc blocks open
 xrpad rfout gnd gnd rppd w=2e-6 l=11.5e-6    ; 1.5 kOhm
 
-* supply decoupling at the coils' cold end
-xcrf vcc gnd cap_cmim w=36e-6 l=36e-6        ; 2 pF rf ground
-xcdec vcc dec cap_cmim w=82e-6 l=82e-6       ; 10 pF against the supply feed
-xrdamp dec gnd gnd rppd w=20e-6 l=0.5e-6     ; 10 Ohm, damps the 0.5 nH feed
+* supply decoupling at the coils' cold end, on the core's ground straps, so that the collector current
+* through the feed coils closes beside the emitters and not through the core's ground return
+xcrf vcc core_gnd cap_cmim w=36e-6 l=36e-6        ; 2 pF rf ground
+xcdec vcc dec cap_cmim w=82e-6 l=82e-6            ; 10 pF against the supply feed
+xrdamp dec core_gnd core_gnd rppd w=20e-6 l=0.5e-6    ; 10 Ohm, damps the 0.5 nH feed
 
 * estimated line capacitance
 cwf1a coll1 gnd 2f

@@ -29,12 +29,19 @@ curve).
                 └───────────── feedback: 4 fF cap_cmim and rppd to each row ──┘
   IREF ── ce_bias (NMOS copy, x20 pre-mirror, two 1 mA reference cells, NMOS range switch)
   RANGE ──┘
+  GND ── 0.6 pH return ── core ground straps (core, base feed and supply decoupling)
 
 The core's two rows of cascode cells each have a base port of their own at the row's middle, and the
 input match splits at the pad into one branch a row, so that no base feed crosses the array. The
 collector strap is cut into three sections of ten CB cells, and each section's feed coil and dc block
 join at its own port on the strap, so that the output network sees the same collector in the extracted
 core and in the wired view.
+
+The core returns to GND through its ground straps, 0.6 pH and 2 mOhm in every simulation. The supply
+decoupling and the base feed's decoupling tie to those straps, so the collector's and the base coils' RF
+current closes beside the emitters. A damping branch at the RFIN pad, series resonant at 120 GHz, holds mu
+above 1 up to 120 GHz, where the ports' own current through the return would otherwise couple the output
+to the input.
 
 Ports
 -----
@@ -123,10 +130,10 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - Value
      - Run (extracted core unless named)
    * - CB collector-base peak at 2 dB compression
-     - 3.82 V
+     - 3.78 V
      - ``power_high`` testbench (``vcb_peak_v``), fast_hot at 3.15 V
    * - CB collector-base peak at +8 dBm available
-     - 4.20 V
+     - 4.12 V
      - ``model`` testbench transistor sweep (``vcb_peak_deep_v``), worst corner
    * - CE collector-emitter voltage at idle
      - 0.79 V
@@ -135,18 +142,18 @@ limit of 5.1 V, a CE collector-emitter limit of 1.6 V and a temperature range of
      - 52 C
      - ``dc`` testbench at tt
    * - hottest CB junction at 2 dB compression, fast_hot, 3.15 V
-     - 118.0 C
+     - 116.5 C
      - ``make thermal`` (``runs/thermal/``), thermal nodes settled, each cell heated by its neighbours
    * - hottest CB junction at idle, fast_hot, 3.15 V
      - 117.3 C
      - ``make thermal``, the same run
 
-At 2 dB compression the hottest CB cell dissipates 2.44 mW, a little more than at idle. Into a mismatched
+At 2 dB compression the hottest CB cell dissipates 2.34 mW, a little less than at idle (2.47 mW). Into a mismatched
 load at fast_hot and 3.15 V (``make ruggedness``, ``runs/ruggedness/``, four phases a VSWR), the junction
 stays within 125 C for every load up to VSWR 1.5 at the drive of 2 dB compression (up to VSWR 4 at 0, 90
-and 270 degrees, 1.5 at 180 degrees). At 3 dB more drive the hottest junction passes 125 C even into 50 Ohm,
-so at 85 C with fast devices pa60 must not be driven past 2 dB compression. The CB collector-base peak
-reaches at most 4.81 V there. The transistors were swept to +8 dBm available at every corner without a
+and 270 degrees, 1.5 at 180 degrees). At 3 dB more drive only 50 Ohm keeps the junction within 125 C
+(122.8 C), so at 85 C with fast devices pa60 must not be driven past 2 dB compression into a mismatched
+load. The CB collector-base peak reaches at most 4.77 V there. The transistors were swept to +8 dBm available at every corner without a
 simulation failure, but no damage limit of the input is claimed.
 
 Electrical characteristics
@@ -167,8 +174,8 @@ names pa_core as extracted by Magic.
 
 .. include:: datasheet_table.rst
 
-PAE at OP1dB is least at slow_hot, 10.53 % on the extracted core and 10.77 % in the wired view. The
-output network brings 64.7 % of the collectors' 60 GHz power to the load (``make fit``,
+PAE at OP1dB is least at slow_hot, 10.81 % on the extracted core and 10.84 % in the wired view. The
+output network brings 64.8 % of the collectors' 60 GHz power to the load (``make fit``,
 ``runs/fit/values.txt``), and the feed coils take most of the rest. The model's peak PAE is set by a
 supply current linear in the output amplitude (see the model section).
 
@@ -189,8 +196,10 @@ All curves come from the extracted core, at the corners of the electrical table.
 
 .. figure:: datasheet/mu.png
 
-   mu from 1 to 300 GHz, both ranges (``sparam_wide`` testbench of ``records/datasheet.toml``). Its
-   least value is 1.0160, in the low range at fast_cold.
+   mu from 1 to 300 GHz, both ranges (``sparam_wide`` testbench of ``records/datasheet.toml``). Up to
+   120 GHz its least value is 1.0268, in the low range at fast_hot and 2.85 V (``mu_low``). Above 120 GHz the
+   core's ground return takes it to 0.898 at 251 GHz in the high range at fast_cold, which the pending list
+   keeps open.
 
 .. figure:: datasheet/vb2.png
 
@@ -212,8 +221,8 @@ selects the high-range set.
 
 .. code-block:: spice
 
-   .model pa60m pa60 g_high=5.464 vsat_high=2.375 p_high=1.361 iq_high=36.29e-3 kdc_high=14.63e-3
-   + g_low=4.162 vsat_low=2.226 p_low=2.353 iq_low=21.06e-3 kdc_low=21.36e-3
+   .model pa60m pa60 g_high=4.987 vsat_high=2.306 p_high=1.528 iq_high=36.22e-3 kdc_high=13.60e-3
+   + g_low=3.928 vsat_low=2.187 p_low=2.485 iq_low=21.03e-3 kdc_low=19.77e-3
    ndut rfin rfout vcc gnd range pa60m
 
 Load the file in ngspice with ``pre_osdi build/pa60.osdi`` or ``osdi`` in ``.spiceinit``. The
@@ -226,7 +235,7 @@ current of the smallest step, with the 100 uA reference current, and kdc the lea
 
 .. include:: model_table.rst
 
-The largest gain difference up to 1 dB compression is 0.27 dB, in the low range at fast_hot, and 0.14 dB
+The largest gain difference up to 1 dB compression is 0.24 dB, in the low range at fast_hot, and 0.15 dB
 or less in the high range. The low range's gain falls slowly from small signal and recovers a
 little before it compresses, because the voltage-fed CE bias lets the core current rise with drive, and
 a Rapp curve cannot follow that. The model has no AM-PM, no frequency response and no port mismatch:
@@ -239,10 +248,11 @@ The project's sign-off is ``signoff run`` on ``signoff/pa60.toml`` (every row of
 the extracted core) and ``signoff/pa_core.toml`` (DRC, LVS and one row on the core alone). Only its last
 line SIGNOFF PASS is signed off. The rows and parts still open are listed in ``signoff/pending``. The
 macro has no logic, so no logic testbench, flow or logic fault applies. The planted faults are the VB2
-decoupling left out of the core (caught by ``s11``, which reads -5.3 dB at fast_cold without it), one decoupling unit's ground tie left open in
-the drawing (caught by LVS), the CE base bus fed from one end of its row (caught by ``wired_s11``) and the
-collector feed coil's resistor written for Q = 1, which is caught both by the model's gain and by the
-model's own OP1dB at slow_hot.
+decoupling left out of the core (caught by ``s11``, which reads -6.16 dB at fast_cold without it), one
+decoupling unit's ground tie left open in the drawing (caught by LVS), the CE base bus fed from one end of
+its row (caught by ``wired_s11``), the core's ground port named gnd, which ngspice ties to node 0 past the
+return (caught by ``ground_return``), and the collector feed coil's resistor written for Q = 1, which is
+caught both by the model's gain and by the model's own OP1dB at slow_hot.
 
 ``make release`` runs ``signoff run --release`` on each configuration and keeps the logs in
 ``runs/release/``. Both configurations read SIGNOFF PASS there on this design.

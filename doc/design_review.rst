@@ -80,9 +80,10 @@ run that covers it. "State" says what the project shows today.
        from the drawn lengths.
      - ``make margins`` (mu from 1 to 300 GHz in the wired view with the wiring table scaled 0 to 4,
        ``runs/margins/``)
-     - recorded: mu stays at 1.0028 or more to 300 GHz at every corner and scale, its least at 300 GHz,
-       where the pad's shunt cap leaves the output nearly lossless. The locked band to 120 GHz holds
-       1.0197 or more at twice the estimates (``wired_mu``)
+     - recorded: with the ground return simulated, mu holds 1.007 or more to 300 GHz without the
+       inductances, but reads 0.945 at 193 GHz at the estimates and 0.922 at 97 GHz at four times them
+       (fast_cold), open above 120 GHz in the pending list. The locked band to 120 GHz holds 1.0144 or more
+       at twice the estimates (``wired_mu``)
    * - R8
      - A tenth of the output DC block costs only 0.2 to 0.35 dB, so a fault planted there is never caught.
      - blocks CI
@@ -119,7 +120,8 @@ run that covers it. "State" says what the project shows today.
        script writes every path to VB2 and to the CE emitters into ``layout/wiring.csv``.
      - project row ``wired_mu`` (mu in the wired view with the table and the ground return at twice their
        estimates); ``make margins``
-     - covered
+     - covered to 120 GHz: the return carries the core's current in every simulation (``ground_return``),
+       and ``wired_mu`` reads 1.0144; above 120 GHz see R7
    * - S3
      - A separate layout check could pass while the locked rows still simulate the schematic core.
      - blocks the extraction rows
@@ -134,7 +136,8 @@ run that covers it. "State" says what the project shows today.
        the wiring table.
      - ``mu_high`` and ``mu_low`` on the extracted core at every corner and supply point; ``wired_mu``;
        ``make margins``
-     - covered
+     - covered to 120 GHz with the return in the simulation: ``mu_low`` 1.0268, ``wired_mu`` 1.0144;
+       above 120 GHz see R7
    * - W2
      - One kit instance with ``m = 30`` gives each array one mismatch draw.
      - loses the mismatch result
@@ -222,9 +225,9 @@ run that covers it. "State" says what the project shows today.
        scaled with the CB cells.
      - ``cb_base_shift`` at every corner; ``make thermal`` prints the CB cells' reverse base current at
        2 dB compression at fast_hot and 3.15 V
-     - covered: the pull-down is a 670 Ohm rppd, 2.9 mA at fast_hot and 3.15 V at idle and 3.0 mA at 2 dB
-       compression there, against at most 734 uA out of the CB bases within VSWR 3 and 3 dB more drive
-       (``make ruggedness``); the overhead is 8.9 % of the supply at OP1dB (``make thermal``)
+     - covered: the pull-down is a 670 Ohm rppd, 2.9 mA at fast_hot and 3.15 V at idle and 3.05 mA at 2 dB
+       compression there, against at most 619 uA out of the CB bases within VSWR 3 and 3 dB more drive
+       (``make ruggedness``); the overhead is 9.0 % of the supply at OP1dB (``make thermal``)
    * - X4
      - The first thermal run put 26 of 30 CB cells above 125 C at 2 dB compression at fast_hot, and a 15 ns dwell
        reaches only three quarters of one cell's 11 ns rise.
@@ -260,9 +263,9 @@ run that covers it. "State" says what the project shows today.
        loads were fitted after the wired load-pull.
      - ``make fit`` (``runs/fit/values.txt``); ``make loadpull`` and ``make loadpull-extracted``; ``make views``
        (``runs/views/``); ``pae_op1db`` and ``wired_pae``; ``tests/test_fit.py``, ``tests/test_views.py``
-     - covered by Z1: with the collector in three sections 64.7 % reaches the load and PAE at OP1dB reads
-       10.53 % extracted and 10.77 % wired at slow_hot with the resized pull-down (design failures, "Collector split into sections for
-       one collector node")
+     - covered by Z1: with the collector in three sections 64.8 % reaches the load and PAE at OP1dB reads
+       10.81 % extracted and 10.84 % wired at slow_hot with the ground return simulated (design failures,
+       "Collector split into sections for one collector node")
    * - Y2
      - The gain falls softly from about 3 dBm out, 4 dB under saturation.
      - blocks pae_op1db
@@ -276,7 +279,7 @@ run that covers it. "State" says what the project shows today.
      - pending not true
      - ``make cpu`` rerun with every testbench, and the wall time taken from the clean-clone run.
      - ``runs/cpu_seconds.csv``; the README's CI wall time, from the clean-clone run
-     - covered: the clean-clone run took 1670 s, within the 30-minute aim, so the pending row went
+     - covered: the clean-clone run took 1493 s, within the 30-minute aim, so the pending row went
    * - Y4
      - S11 and S22 in the wired view and S22 at the crossing of wcs passives with ff transistors had less
        than 1 dB of margin.
@@ -306,14 +309,14 @@ run that covers it. "State" says what the project shows today.
        Specification, section 2.8); the amplifier saturates near 18 dBm.
      - ``s22``, ``wired_s22``, ``mu_high``, ``mu_low``, ``wired_mu`` at every corner and supply;
        ``powerup_*``; ``make margins``; ``tests/test_netlists.py`` (no dc path through the feedback)
-     - covered: every stability row holds, and ``make margins`` reads mu of 1.004 or more to 300 GHz
+     - covered to 120 GHz: every stability row holds with the return in the simulation; above it see R7
    * - Z3
      - The overhead at OP1dB was 12.6 % of the supply against 12 %, and the ruggedness points were never read
        for the CB base current.
      - budget
      - The ruggedness record prints the summed CB base current at every point.
      - ``make thermal`` and ``make ruggedness``
-     - covered: 8.9 % at fast_hot and 3.15 V with the resized pull-down
+     - covered: 9.0 % at fast_hot and 3.15 V with the resized pull-down
    * - Z4
      - The crossing of wcs passives with ff devices read S22 -7.16 dB.
      - margin
@@ -352,7 +355,7 @@ run that covers it. "State" says what the project shows today.
      - The sizing reads idle, small signal and the ruggedness points, at least three times the largest, and
        the divider is retuned so VB2 holds.
      - ``make thermal``; ``make ruggedness``; ``cb_base_shift``
-     - covered: 670 Ohm, about four times the 734 uA of the ruggedness record at fast_hot and 3.15 V; the
+     - covered: 670 Ohm, about five times the 619 uA of the ruggedness record at fast_hot and 3.15 V; the
        divider's diodes are two chains, so VB2 moves by under 2 mV at every corner on the schematic; the VB2
        shift row holds (design failures, "Follower current held by a pull-down sized for the old bias")
    * - Z10
@@ -360,4 +363,11 @@ run that covers it. "State" says what the project shows today.
      - blocks s22 at fast_cold
      - The fit holds every corner and crossing at once.
      - ``make fit``; ``s22``, ``wired_s22``, ``mu_high``, ``wired_mu``
+     - covered
+   * - Z11
+     - The core's port gnd bound to node 0, so the return carried nothing; with it mu read 0.85, S22
+       -6.15 dB.
+     - blocks mu, s22
+     - Decoupling on the core's straps; 120 GHz damping at RFIN.
+     - ``ground_return``, its fault; ``mu_*``, ``s22``
      - covered

@@ -385,3 +385,42 @@ substrate, a tenth of the 4 fF block beside it, and the fit's resistance applied
 coefficient to the end resistance and used the drawn width (1.4 % off at these sizes). With the end
 capacitance and the kit's terms in the fit, its figures agree with the testbenches within 0.015 dB at
 every corner, and the refitted matches hold S11 and S22 at -8.53 dB or better in both views.
+
+Core ground return tied to node 0 by its port name
+--------------------------------------------------
+
+The core's ground port was named ``gnd``, and ngspice takes a node of that name as node 0 inside a
+subcircuit as well. Every ground of the drawn core (the 30 CE emitters, the 30 decoupling units, the
+extracted capacitance of the base buses and the collector strap to the ground straps, and the substrate)
+therefore met the macro ground directly, and the 0.6 pH return of ``pa60.sp`` carried no current in any
+testbench, record or fit. The port and its label are now ``core_gnd``, a test holds every block's ``gnd``
+port to the top's own ground, and the ``ground_return`` row holds the return's idle current to at least
+90 % of the core's supply current (the planted fault renames the port back).
+
+With the return in place and nothing else changed, the ``sparam`` testbench read S22 of -6.87 dB at tt and
+-6.15 dB at fast_hot, and mu fell to 0.85 at fast_cold near 120 GHz, where S22 reaches 1.004 in magnitude
+near 110 GHz. The supply decoupling at the feed coils' cold end and the base feed's decoupling returned to
+the macro ground, so the collector's and the base coils' RF current crossed the return, which the CE
+emitters share. Four attempts were recorded on trial copies of the ``sparam`` deck at 0.1 GHz steps:
+
+* every ground of the matches, the feedback and the CE bias on the core's side: S22 -9.00 dB at worst, but
+  mu 0.948 at fast_cold, 120 GHz;
+* only the two decouplings on the core's side: S22 -8.55 dB, mu 0.961;
+* the return cut to 0.3 and 0.15 pH, with every core-side element of the matches on the core's side: mu
+  0.985 and 1.014, for a return that the drawing does not give;
+* damping at a port: 1 Ohm in series with RFOUT gave mu 0.966, 500 Ohm across RFIN 0.954 and a series R-L-C
+  tuned to 120 GHz at RFOUT 0.944, while the same branch at RFIN gave 1.026 to 1.037.
+
+What remains once the decouplings return beside the emitters is the ports' own current, which must cross
+the return and couples the output to the input where both ports are nearly lossless (at fast_cold S11 of about -1.2 dB
+and S22 of about -0.35 dB from 110 to 120 GHz). The kept design returns the supply decoupling and the base feed's decoupling
+on the core's ground straps and adds a branch at the RFIN pad, a 100 pH coil with its Q = 10 resistor, a
+20 Ohm rppd and an 18 fF cap_cmim, series resonant at 120 GHz. ``make fit`` then refitted the matches.
+
+With the matches refitted, ``make release`` reads mu of 1.0268 or more up to 120 GHz (least in the low
+range at fast_hot and 2.85 V) and 1.0144 in the wired view at twice the estimates, S22 of -9.22 dB extracted
+and -8.53 dB wired, S11 of -10.55 and -8.52 dB, and PAE at OP1dB of 10.81 and 10.84 % at slow_hot. The
+branch costs about 1 dB of S21 at slow_hot (10.0 dB extracted, 9.0 dB wired). A branch tuned to 200 GHz
+(30 pH) was also tried to reach past 120 GHz: with ideal parts on trial decks it held mu at 1.005 to 300 GHz
+on the extracted core, but in kit parts the wired view read 0.994 up to 120 GHz at fast_cold, so the 120 GHz
+branch was kept and mu above 120 GHz stays open.

@@ -44,7 +44,9 @@ TOPOLOGY = {
         "xcblka": ("rfin", "base_lower"), "xcblkb": ("rfin", "base_upper"),
         "lbasea": ("base_lower", "basea_q"), "rbasea": ("basea_q", "feed"),
         "lbaseb": ("base_upper", "baseb_q"), "rbaseb": ("baseb_q", "feed"),
-        "xcfeda": ("feed", "gnd"), "xcfedb": ("feed", "gnd"), "cwpad": ("rfin", "gnd"),
+        "lstab": ("rfin", "stab_q"), "rstab": ("stab_q", "stab_r"), "xrstab": ("stab_r", "stab_c", "gnd"),
+        "xcstab": ("stab_c", "gnd"),
+        "xcfeda": ("feed", "core_gnd"), "xcfedb": ("feed", "core_gnd"), "cwpad": ("rfin", "gnd"),
         "cwbasea": ("base_lower", "gnd"), "cwbaseb": ("base_upper", "gnd"),
     },
     "match_out": {
@@ -58,7 +60,7 @@ TOPOLOGY = {
         "lcomb1": ("arm1", "comb1_r"), "rcomb1": ("comb1_r", "rfout"),
         "lcomb3": ("arm3", "comb3_r"), "rcomb3": ("comb3_r", "rfout"),
         "xrpad": ("rfout", "gnd", "gnd"),
-        "xcrf": ("vcc", "gnd"), "xcdec": ("vcc", "dec"), "xrdamp": ("dec", "gnd", "gnd"),
+        "xcrf": ("vcc", "core_gnd"), "xcdec": ("vcc", "dec"), "xrdamp": ("dec", "core_gnd", "core_gnd"),
         **{f"cwf{k}a": (f"coll{k}", "gnd") for k in (1, 2, 3)},
         **{f"cwf{k}b": (f"fline{k}", "gnd") for k in (1, 2, 3)},
         **{f"cwb{k}a": (f"coll{k}", "gnd") for k in (1, 2, 3)},
@@ -71,7 +73,7 @@ TOPOLOGY = {
         "xcfbb": ("rfout", "fbb"), "xrfbb": ("fbb", "base_upper", "gnd"),
     },
 }
-COILS = {"match_in": (("lpad", "rpad"), ("lbasea", "rbasea"), ("lbaseb", "rbaseb")),
+COILS = {"match_in": (("lpad", "rpad"), ("lbasea", "rbasea"), ("lbaseb", "rbaseb"), ("lstab", "rstab")),
          "match_out": tuple((f"lfeed{k}", f"rfeed{k}") for k in (1, 2, 3)),
          "feedback": ()}
 
@@ -289,14 +291,16 @@ def read_core(path):
 
 # nodes of the whole network; the first two are the ports, then the core's seven in its data's order
 NODES = ("rfin", "rfout", "base_lower", "base_upper", "coll1", "coll2", "coll3", "vcc", "feed",
-         "fline1", "fline2", "fline3", "bline1", "bline2", "bline3", "arm1", "arm3", "fba", "fbb")
+         "fline1", "fline2", "fline3", "bline1", "bline2", "bline3", "arm1", "arm3", "fba", "fbb", "stab_r", "stab_c")
 INDEX = {name: k for k, name in enumerate(NODES)}
 CORE = [INDEX[name] for name in PORTS]
 # every element at a collector names it as its first node
 COLLECTOR_NODES = ("coll1", "coll2", "coll3")
 
 # the input match, left out of the output network
-INPUT_ELEMENTS = {"lpad", "cwpad", "xcblka", "xcblkb", "lbasea", "lbaseb", "cwbasea", "cwbaseb"}
+INPUT_NODES = ("rfin", "feed", "stab_r", "stab_c")
+INPUT_ELEMENTS = {"lpad", "cwpad", "xcblka", "xcblkb", "lbasea", "lbaseb", "cwbasea", "cwbaseb",
+                  "lstab", "xrstab", "xcstab", "cstabend1", "cstabend2"}
 
 
 # Every element outside the core, as (name, first node, second node or None for ground, impedance).
@@ -309,6 +313,12 @@ def network_elements(matches, x, omega, corner):
     line = lambda name: 1j * omega * match_out["l" + name] + match_out["r" + name]  # noqa: E731
     pad = match_out["xrpad"]
     found = [("lpad", "rfin", None, coil(omega, lpad * 1e-12)), ("cwpad", "rfin", None, wire(match_in["cwpad"]))]
+    damper = match_in["xrstab"]
+    found += [("lstab", "rfin", "stab_r", 1j * omega * match_in["lstab"] + match_in["rstab"]),
+              ("xrstab", "stab_r", "stab_c", corner.ohm(damper["w"], damper["l"])),
+              ("cstabend1", "stab_r", None, wire(rppd_end(damper["w"], damper["l"]))),
+              ("cstabend2", "stab_c", None, wire(rppd_end(damper["w"], damper["l"]))),
+              ("xcstab", "stab_c", None, cap(match_in["xcstab"]["w"]))]
     # The feedback rppd's end capacitance is kept, because 0.4 fF at each end beside the 4 fF block
     # moves S22 by about 0.15 dB.
     for row, base in (("a", "base_lower"), ("b", "base_upper")):
@@ -411,7 +421,7 @@ class Model:
         held = [INDEX[name] for name in (*COLLECTOR_NODES, "base_lower", "base_upper", "vcc")]
         volts = np.zeros(len(NODES), dtype=complex)
         volts[held[:3]] = 1.0
-        free = [k for k in range(len(NODES)) if k not in held and k != INDEX["rfin"] and k != INDEX["feed"]]
+        free = [k for k in range(len(NODES)) if k not in held and NODES[k] not in INPUT_NODES]
         volts[free] = np.linalg.solve(y[np.ix_(free, free)], -y[np.ix_(free, held)] @ volts[held])
         return volts, found
 

@@ -507,7 +507,7 @@ def draw_driver(layout, top, npn):
     for net in ("top1", "bot1", "bot2"):
         band.label("metal3", net, min(reach[net]) + 0.25, sum(tracks[net]) / 2)
     band.label("metal3", "vcc", start + 2.0, 21.0)
-    band.label("topmetal1", "gnd", -20.0, -3.0)
+    band.label("topmetal1", "core_gnd", -20.0, -3.0)
     band.label("metal3", "vb2", start + 5.0, MIRROR)
     band.label("metal2", "mid", (COLUMNS // 2) * PITCH, 3.0)
     band.label("metal3", "tap", start + 2.0, 14.5)
@@ -566,9 +566,9 @@ def wiring_rows(followers, hub):
                                  (x + riser / 2, y(CB_ROW - 1.5)), plate))
             # the tie lands on the emitter stack at Metal5, so only the stack above it is shared
             pad = f"emitter_pad{number}"
-            rows.append(path_row(f"tie{number}", "gnd", f"xcd{number}.minus", pad, (x, y(1.5)), tie))
-            rows.append(path_row(f"emitter{number}", "gnd", f"xce{number}.e", pad, (x, y(0.0)), emitter))
-            rows.append(path_row(f"ground{number}", "gnd", pad, "gnd", (x, y(GROUND_EDGE / 2)), ground))
+            rows.append(path_row(f"tie{number}", "core_gnd", f"xcd{number}.minus", pad, (x, y(1.5)), tie))
+            rows.append(path_row(f"emitter{number}", "core_gnd", f"xce{number}.e", pad, (x, y(0.0)), emitter))
+            rows.append(path_row(f"ground{number}", "core_gnd", pad, "core_gnd", (x, y(GROUND_EDGE / 2)), ground))
             base = ("base_lower", "base_upper")[half]
             rows.append(path_row(f"neck{number}", base, f"base_tap{number}", f"xce{number}.b",
                                  (x, y(landing)), neck))

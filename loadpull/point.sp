@@ -10,9 +10,9 @@ vsup sup 0 {vdd}
 vicc sup sup_meter 0
 lsup sup_meter sup_feed 0.5n
 rsup sup_feed vcc 0.1
-cdec vcc 0 2p
+cdec vcc core_gnd 2p
 cdamp vcc damp 10p
-rdamp damp 0 7
+rdamp damp core_gnd 7
 
 * reference current and range
 iiref sup iref 100u
@@ -23,7 +23,7 @@ vamp amp 0 pwl(${drive})
 bemf emf 0 v=v(amp)*sin(2*pi*${f0}*time)
 rsource emf rfin 50
 
-xin rfin base_lower base_upper feed 0 match_in
+xin rfin base_lower base_upper feed 0 core_gnd match_in
 xbias feed vcc 0 iref range loop loop ce_bias
 xcore base_lower base_upper coll1 coll2 coll3 vcc core_gnd ${core_name}
 

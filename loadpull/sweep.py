@@ -471,7 +471,7 @@ def sweep(args):
             raise ValueError(f"the wired core is named {name}")
     else:
         # the netlist's own pa_core, as signoff extracted it
-        ports = f"base_lower base_upper {' '.join(COLLECTORS)} vcc gnd"
+        ports = f"base_lower base_upper {' '.join(COLLECTORS)} vcc core_gnd"
         if not re.search(rf"^\.subckt pa_core {ports}\s*$", text, flags=re.M | re.I):
             raise ValueError(f"the netlist holds no pa_core with the ports {ports}")
         core, name = "", "pa_core"
@@ -762,8 +762,9 @@ def readme(results, feed, status, grid_size, at_once=1, view="wired", make="make
             f"coil of {feed.inductance * 1e12:.4g} pH with {feed.resistance:.4g} Ohm to VCC, as in signoff's "
             "netlist. Every tuner coil has the series resistor for Q = 10 at 60 GHz. `match_in`, `ce_bias` and "
             "`feedback` are those of the netlist, and `feedback` is driven from the load node, which stands for "
-            "`rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm, and "
-            "the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. An EMF behind 50 Ohm "
+            "`rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm on the "
+            "core's ground, and the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. "
+            "An EMF behind 50 Ohm "
             "drives `match_in`."),
         "",
         paragraph(

@@ -134,7 +134,9 @@ def main(argv=None):
             "`make views` runs `bench/core_sparam.py` through `records/views.toml` on the landed core, high range, "
             "on the extracted core and in the wired view at every corner, and at "
             f"{args.corner} also in the wired view with each group of `layout/wiring.csv` rows scaled by a millionth. "
-            f"The figures are the core's Y-parameters at {F0 / 1e9:g} GHz with its other ports shorted. The three "
+            f"The figures are the core's Y-parameters at {F0 / 1e9:g} GHz with its other ports shorted to its own "
+            "ground (`--core-ground`), without the ground return of `circuit/pa60.sp`, which lies outside the "
+            "drawn core and is the same in both views. The three "
             "collector sections are driven together, which is how the output network's feed coils and dc blocks "
             "load them at their ports.", "",
             "## Collector in both views", "",

@@ -12,17 +12,17 @@ module pa60(rfin, rfout, vcc, gnd, range);
 
     // defaults: the fit at tt, 3.0 V, 27 C on the extracted core (model testbench of make release);
     // the model testbench writes the set of each corner to its run folder as fit.params
-    parameter real g_high = 5.464 from (0:inf);
-    parameter real vsat_high = 2.375 from (0:inf);
-    parameter real p_high = 1.361 from [0.3:20];
-    parameter real iq_high = 36.29e-3 from [0:inf);
-    parameter real kdc_high = 14.63e-3 from [0:inf);
+    parameter real g_high = 4.987 from (0:inf);
+    parameter real vsat_high = 2.306 from (0:inf);
+    parameter real p_high = 1.528 from [0.3:20];
+    parameter real iq_high = 36.22e-3 from [0:inf);
+    parameter real kdc_high = 13.60e-3 from [0:inf);
 
-    parameter real g_low = 4.162 from (0:inf);
-    parameter real vsat_low = 2.226 from (0:inf);
-    parameter real p_low = 2.353 from [0.3:20];
-    parameter real iq_low = 21.06e-3 from [0:inf);
-    parameter real kdc_low = 21.36e-3 from [0:inf);
+    parameter real g_low = 3.928 from (0:inf);
+    parameter real vsat_low = 2.187 from (0:inf);
+    parameter real p_low = 2.485 from [0.3:20];
+    parameter real iq_low = 21.03e-3 from [0:inf);
+    parameter real kdc_low = 19.77e-3 from [0:inf);
 
     // a floor on the mean square, (1 uV)^2, keeps the Rapp term's derivative finite at zero drive
     parameter real ms_floor = 1e-12 from (0:inf);

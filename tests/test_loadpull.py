@@ -499,5 +499,5 @@ def test_extracted_view_needs_the_netlists_pa_core(tmp_path, monkeypatch, capsys
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     assert sweep.main(["sweep", "--view", "extracted", "--points", "0"]) == 1
-    assert "base_lower base_upper coll1 coll2 coll3 vcc gnd" in capsys.readouterr().err
+    assert "base_lower base_upper coll1 coll2 coll3 vcc core_gnd" in capsys.readouterr().err
     assert not list(tmp_path.glob("p00"))

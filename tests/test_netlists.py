@@ -101,6 +101,25 @@ def test_top_holds_the_ground_return_scaled_by_wire_scale():
     assert any(line[0].startswith("r") and line[2] == "gnd" and line[1] == coils[0][2] for line in elements(text))
 
 
+# ngspice takes a node named gnd as node 0 inside a subcircuit too, so a block's port of that name may
+# only meet the top's own gnd; the core's ground reaches it through the return
+@pytest.mark.parametrize("path", ["circuit/pa60.sp", "bench/bias_loop.sp", "loadpull/point.sp"])
+def test_no_port_named_gnd_meets_another_net(path):
+    ports = {}
+    for block in BLOCKS:
+        header = re.search(rf"(?im)^\.subckt {block} (.*)$", (ROOT / "circuit" / f"{block}.sp").read_text())
+        ports[block] = header[1].split()
+    assert "gnd" not in ports["pa_core"]
+    instances = [line for line in elements((ROOT / path).read_text()) if line[0].startswith("x") and line[-1] in ports]
+    assert {line[-1] for line in instances} >= {"pa_core", "match_in", "match_out"} or path.startswith("loadpull")
+    for line in instances:
+        nets = line[1:-1]
+        assert len(nets) == len(ports[line[-1]]), line[0]
+        for port, net in zip(ports[line[-1]], nets):
+            if port.lower() == "gnd":
+                assert net in ("gnd", "0"), f"{path}: {line[0]} ties {net} to its port gnd"
+
+
 # an estimated line in the output match carries its own sheet resistance and scales with wire_scale
 def test_output_lines_are_wiring_estimates():
     words = elements((ROOT / "circuit" / "match_out.sp").read_text())

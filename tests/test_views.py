@@ -62,6 +62,7 @@ def test_frequency_outside_the_data_fails():
 def test_runs_described_from_their_command():
     assert views.described("python3 bench/core_sparam.py") == "extracted view"
     assert views.described("python3 bench/core_sparam.py --wired") == "wired view"
+    assert views.described("python3 bench/core_sparam.py --core-ground --wired") == "wired view"
     assert views.described("python3 bench/core_sparam.py --wired --drop riser,strap:l") == \
         "wired view, L of riser, strap rows scaled by 1e-6"
     with pytest.raises(ValueError, match="unread --drop"):

@@ -183,7 +183,7 @@ def test_changed_capacitor_is_caught():
 def test_drawn_table_matches_the_schematic():
     schematic = (ROOT / "circuit" / "pa_core.sp").read_text()
     devices = [line for line in schematic.splitlines() if line.startswith("x")]
-    extracted = "\n".join([".subckt pa_core base_lower base_upper coll1 coll2 coll3 vcc gnd", *devices,
+    extracted = "\n".join([".subckt pa_core base_lower base_upper coll1 coll2 coll3 vcc core_gnd", *devices,
                            "Cw0 base_lower coll2 1e-16", ".ends pa_core"])
     rows = wired.read_table(ROOT / "layout" / "wiring.csv")
     text = wired.wired_core(schematic, rows, extracted, 1.0)

@@ -16,8 +16,9 @@
 | `loadpull_extracted/` | `make loadpull-extracted` | the same load-pull on the extracted core at slow_hot, see its README |
 
 Each record target also keeps signoff's log with its exit status (`sim.log`). The release, cpu, fit, views,
-crossings, compression, margins, mismatch, thermal and ruggedness records are of the landed design with
-the collector in three sections, made with the testbenches as they stand (ngspice reltol 1e-4 and 1 ns
-drive steps). The load-pull records are of the same core, with lumped tuners in place of the output
-network. The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
+crossings, compression, margins, mismatch, thermal and ruggedness records are of the landed design, whose
+core returns to ground through the 0.6 pH of `circuit/pa60.sp` in every simulation, made with the
+testbenches as they stand (ngspice reltol 1e-4 and 1 ns drive steps). The views hold the core's ports to
+its own ground and leave that return out. The load-pull records are of the same core, with lumped tuners in
+place of the output network. The thermal, ruggedness and load-pull records run their own decks, which set reltol 1e-4
 with Gear integration.

@@ -6,12 +6,12 @@ resistance and inductance, and every extracted capacitor between its own two net
 collector sections (`coll1`, `coll2`, `coll3`) by lumped two-element tuners in place of `match_out`. Every
 section has its own copy of the tuner, which presents three times the grid's load at the section's port, and
 the three tuner outputs join at the 50 Ohm load, so the joined collectors see the grid's load. Every section
-also keeps its feed path of `match_out`, a feed line of 18.3 pH with 0.11 Ohm and a feed coil of 67.99 pH with
-2.563 Ohm to VCC, as in signoff's netlist. Every tuner coil has the series resistor for Q = 10 at 60 GHz.
+also keeps its feed path of `match_out`, a feed line of 18.3 pH with 0.11 Ohm and a feed coil of 68.72 pH with
+2.591 Ohm to VCC, as in signoff's netlist. Every tuner coil has the series resistor for Q = 10 at 60 GHz.
 `match_in`, `ce_bias` and `feedback` are those of the netlist, and `feedback` is driven from the load node,
-which stands for `rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm,
-and the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. An EMF behind 50 Ohm drives
-`match_in`.
+which stands for `rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by 2 pF and by 10 pF with 7 Ohm
+on the core's ground, and the core returns to ground through the 0.6 pH and 2 mOhm of `circuit/pa60.sp`. An
+EMF behind 50 Ohm drives `match_in`.
 
 Each load point is one transient whose available power steps from -20 to +5 dBm in 13 steps of 1 ns, measured
 by `measure/power.py` over the last 30 periods of each step. OP1dB and PAE are taken at the 50 Ohm load, so
@@ -29,12 +29,12 @@ susceptance. The tuner elements of `CORNER.csv` are those of one section.
 
 | corner | optimum | point | tuner | collector load | parallel form | gain | OP1dB | PAE at OP1dB | S22 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 14.52 dB | 13.92 dBm | 16.5 % | -6.3 dB |
-| tt | PAE at OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 14.52 dB | 13.92 dBm | 16.5 % | -6.3 dB |
-| slow_hot | OP1dB | 27 | 27.2 - j24.6 Ohm | 3.9 + j10.3 Ohm | 30.9 Ohm with -225.1 fF | 11.93 dB | 11.34 dBm | 10.8 % | -8.4 dB |
-| slow_hot | PAE at OP1dB | 27 | 27.2 - j24.6 Ohm | 3.9 + j10.3 Ohm | 30.9 Ohm with -225.1 fF | 11.93 dB | 11.34 dBm | 10.8 % | -8.4 dB |
-| fast_hot | OP1dB | 15 | 15.6 - j17.3 Ohm | 6.1 + j10.5 Ohm | 24.4 Ohm with -189.1 fF | 14.52 dB | 16.73 dBm | 21.8 % | -6.8 dB |
-| fast_hot | PAE at OP1dB | 15 | 15.6 - j17.3 Ohm | 6.1 + j10.5 Ohm | 24.4 Ohm with -189.1 fF | 14.52 dB | 16.73 dBm | 21.8 % | -6.8 dB |
+| tt | OP1dB | 27 | 27.2 - j24.6 Ohm | 4.0 + j10.4 Ohm | 31.0 Ohm with -222.5 fF | 13.10 dB | 14.29 dBm | 16.9 % | -8.0 dB |
+| tt | PAE at OP1dB | 14 | 15.2 - j23.1 Ohm | 5.2 + j11.6 Ohm | 31.3 Ohm with -190.8 fF | 13.22 dB | 14.29 dBm | 17.2 % | -6.4 dB |
+| slow_hot | OP1dB | 27 | 27.2 - j24.6 Ohm | 4.0 + j10.4 Ohm | 31.0 Ohm with -222.5 fF | 10.44 dB | 11.60 dBm | 10.9 % | -8.7 dB |
+| slow_hot | PAE at OP1dB | 27 | 27.2 - j24.6 Ohm | 4.0 + j10.4 Ohm | 31.0 Ohm with -222.5 fF | 10.44 dB | 11.60 dBm | 10.9 % | -8.7 dB |
+| fast_hot | OP1dB | 15 | 15.6 - j17.3 Ohm | 6.2 + j10.6 Ohm | 24.4 Ohm with -186.5 fF | 13.35 dB | 16.72 dBm | 21.6 % | -6.8 dB |
+| fast_hot | PAE at OP1dB | 21 | 21.0 - j20.5 Ohm | 4.9 + j10.5 Ohm | 27.4 Ohm with -207.8 fF | 13.59 dB | 16.60 dBm | 21.6 % | -10.5 dB |
 
 The breadth of each optimum is given by the loads whose OP1dB lies within 0.2 dB of the best, and by those
 whose PAE at OP1dB lies within 1 percentage point of the best, as tuner impedance and as the parallel form at
@@ -42,12 +42,12 @@ the joined collectors.
 
 | corner | OP1dB within 0.2 dB | PAE at OP1dB within 1 point |
 |---|---|---|
-| tt | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -225 to -193 fF | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -225 to -193 fF |
-| slow_hot | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -225 to -193 fF | 8 loads, 14 to 35 Ohm with -34 to -20 Ohm reactance, or 27 to 41 Ohm with -241 to -193 fF |
-| fast_hot | 2 loads, 16 to 27 Ohm with -17 to -17 Ohm reactance, or 24 to 26 Ohm with -230 to -189 fF | 2 loads, 16 to 21 Ohm with -20 to -17 Ohm reactance, or 24 to 27 Ohm with -210 to -189 fF |
+| tt | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -222 to -191 fF | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -222 to -191 fF |
+| slow_hot | 3 loads, 15 to 27 Ohm with -27 to -23 Ohm reactance, or 31 to 34 Ohm with -222 to -191 fF | 7 loads, 15 to 35 Ohm with -34 to -20 Ohm reactance, or 27 to 41 Ohm with -238 to -191 fF |
+| fast_hot | 3 loads, 16 to 27 Ohm with -20 to -17 Ohm reactance, or 24 to 27 Ohm with -228 to -187 fF | 4 loads, 16 to 27 Ohm with -25 to -17 Ohm reactance, or 24 to 31 Ohm with -228 to -187 fF |
 
-Every optimum lies inside the outer ring of the grid. Over the 3 corners, point 27 (27.2 - j24.6 Ohm, or 30.9
-Ohm with -225.1 fF at the joined collectors) gives the highest OP1dB at the worst corner, 11.34 dBm at
+Every optimum lies inside the outer ring of the grid. Over the 3 corners, point 27 (27.2 - j24.6 Ohm, or 31.0
+Ohm with -222.5 fF at the joined collectors) gives the highest OP1dB at the worst corner, 11.60 dBm at
 slow_hot. S22 with the tuners as the output match reaches -8 dB on some load at tt and slow_hot and fast_hot.
 
 ## Run
@@ -55,17 +55,14 @@ slow_hot. S22 with the tuners as the output match reaches -8 dB on some load at 
 `make loadpull` runs
 `signoff sim records/loadpull.toml loadpull --corner tt,slow_hot,fast_hot --samples 0 -j 3 --out build/signoff/loadpull`,
 3 corners at once with 2 ngspice runs at once in each, and gathers the corners' `loadpull.csv` into this
-folder. signoff's log is `sim.log`, and signoff exited with status 0. The ngspice runs took 14855 CPU seconds
+folder. signoff's log is `sim.log`, and signoff exited with status 0. The ngspice runs took 17174 CPU seconds
 in all.
 
 | corner | ok | unreachable | failed | ngspice CPU |
 |---|---|---|---|---|
-| tt | 37 | 0 | 0 | 5210 s |
-| slow_hot | 37 | 0 | 0 | 3928 s |
-| fast_hot | 37 | 0 | 0 | 5716 s |
-
-The transient of point 10 at tt stalled on its last time point, after every measured window, and was repeated
-with a longer tail. The CPU time of such a point counts both runs.
+| tt | 37 | 0 | 0 | 5863 s |
+| slow_hot | 37 | 0 | 0 | 4784 s |
+| fast_hot | 37 | 0 | 0 | 6527 s |
 
 slow_cold, fast_cold and the low range were not run. Neither mismatch nor the stability of the amplifier on
 these loads was checked, and the harmonic loads are whatever the two tuner elements give. The line capacitance

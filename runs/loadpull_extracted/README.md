@@ -6,11 +6,11 @@ one node) is loaded at its three collector sections (`coll1`, `coll2`, `coll3`) 
 in place of `match_out`. Every section has its own copy of the tuner, which presents three times the grid's
 load at the section's port, and the three tuner outputs join at the 50 Ohm load, so the joined collectors see
 the grid's load. Every section also keeps its feed path of `match_out`, a feed line of 18.3 pH with 0.11 Ohm
-and a feed coil of 67.99 pH with 2.563 Ohm to VCC, as in signoff's netlist. Every tuner coil has the series
+and a feed coil of 68.72 pH with 2.591 Ohm to VCC, as in signoff's netlist. Every tuner coil has the series
 resistor for Q = 10 at 60 GHz. `match_in`, `ce_bias` and `feedback` are those of the netlist, and `feedback`
 is driven from the load node, which stands for `rfout`. VCC is fed through 0.5 nH and 0.1 Ohm and decoupled by
-2 pF and by 10 pF with 7 Ohm, and the core returns to ground through the 0.6 pH and 2 mOhm of
-`circuit/pa60.sp`. An EMF behind 50 Ohm drives `match_in`.
+2 pF and by 10 pF with 7 Ohm on the core's ground, and the core returns to ground through the 0.6 pH and 2
+mOhm of `circuit/pa60.sp`. An EMF behind 50 Ohm drives `match_in`.
 
 Each load point is one transient whose available power steps from -20 to +5 dBm in 13 steps of 1 ns, measured
 by `measure/power.py` over the last 30 periods of each step. OP1dB and PAE are taken at the 50 Ohm load, so
@@ -28,8 +28,8 @@ susceptance. The tuner elements of `CORNER.csv` are those of one section.
 
 | corner | optimum | point | tuner | collector load | parallel form | gain | OP1dB | PAE at OP1dB | S22 |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_hot | OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 12.15 dB | 11.38 dBm | 10.7 % | -5.3 dB |
-| slow_hot | PAE at OP1dB | 14 | 15.2 - j23.1 Ohm | 5.0 + j11.5 Ohm | 31.2 Ohm with -193.4 fF | 12.15 dB | 11.38 dBm | 10.7 % | -5.3 dB |
+| slow_hot | OP1dB | 27 | 27.2 - j24.6 Ohm | 4.0 + j10.4 Ohm | 31.0 Ohm with -222.5 fF | 11.18 dB | 11.51 dBm | 10.7 % | -9.0 dB |
+| slow_hot | PAE at OP1dB | 19 | 20.1 - j27.4 Ohm | 4.2 + j11.2 Ohm | 33.9 Ohm with -208.0 fF | 11.29 dB | 11.47 dBm | 10.7 % | -6.8 dB |
 
 The breadth of each optimum is given by the loads whose OP1dB lies within 0.2 dB of the best, and by those
 whose PAE at OP1dB lies within 1 percentage point of the best, as tuner impedance and as the parallel form at
@@ -37,7 +37,7 @@ the joined collectors.
 
 | corner | OP1dB within 0.2 dB | PAE at OP1dB within 1 point |
 |---|---|---|
-| slow_hot | 4 loads, 14 to 27 Ohm with -29 to -23 Ohm reactance, or 31 to 39 Ohm with -225 to -193 fF | 7 loads, 14 to 27 Ohm with -34 to -20 Ohm reactance, or 27 to 41 Ohm with -225 to -193 fF |
+| slow_hot | 4 loads, 15 to 27 Ohm with -27 to -20 Ohm reactance, or 27 to 34 Ohm with -222 to -191 fF | 7 loads, 14 to 27 Ohm with -34 to -20 Ohm reactance, or 27 to 41 Ohm with -222 to -191 fF |
 
 Every optimum lies inside the outer ring of the grid. S22 with the tuners as the output match reaches -8 dB on
 some load at slow_hot.
@@ -47,11 +47,11 @@ some load at slow_hot.
 `make loadpull-extracted` runs
 `signoff sim records/loadpull.toml loadpull_extracted --corner slow_hot --samples 0 -j 1 --out build/signoff/loadpull_extracted`,
 with 8 ngspice runs at once, and gathers the corners' `loadpull.csv` into this folder. signoff's log is
-`sim.log`, and signoff exited with status 0. The ngspice runs took 1381 CPU seconds in all.
+`sim.log`, and signoff exited with status 0. The ngspice runs took 1655 CPU seconds in all.
 
 | corner | ok | unreachable | failed | ngspice CPU |
 |---|---|---|---|---|
-| slow_hot | 37 | 0 | 0 | 1381 s |
+| slow_hot | 37 | 0 | 0 | 1655 s |
 
 tt, slow_cold, fast_hot, fast_cold and the low range were not run. Neither mismatch nor the stability of the
 amplifier on these loads was checked, and the harmonic loads are whatever the two tuner elements give. The

@@ -4,7 +4,7 @@
 The amplifier is driven at 60 GHz from a 50 Ohm EMF source at fast_hot, VCC = 3.15 V and 85 C, with the
 extracted core, into a lumped load (an ideal resistor in series with an ideal inductor or capacitor) that
 presents the named VSWR and phase of its reflection coefficient at 60 GHz. The drive is that of 2 dB
-compression into 50 Ohm (3.78 dBm available, from `make thermal`) and 3 and 6 dB more. A point passes when the
+compression into 50 Ohm (4.43 dBm available, from `make thermal`) and 3 and 6 dB more. A point passes when the
 CB collector-base peak (the collector minus VB2, largest over the last 1 ns) stays within the kit model's
 vbc_max of 5.1 V and the hottest junction within 125 C, and when its temperatures have settled.
 
@@ -15,14 +15,14 @@ The largest VSWR is the largest at which every phase passes, with every smaller 
 | drive | 50 Ohm | largest VSWR at every phase | 0 deg | 90 deg | 180 deg | 270 deg |
 |---|---|---|---|---|---|---|
 | +0 dB | passes | 1.5 | 4 | 4 | 1.5 | 4 |
-| +3 dB | fails | none | none | none | none | none |
+| +3 dB | passes | 1 | 4 | 4 | 1 | 1.5 |
 | +6 dB | fails | none | none | none | none | none |
 
 The largest overdrive is the largest drive above 2 dB compression up to which every phase passes.
 
 | VSWR | largest overdrive |
 |---|---|
-| 1 | 0 dB |
+| 1 | 3 dB |
 | 1.5 | 0 dB |
 | 2 | none |
 | 3 | none |
@@ -30,10 +30,10 @@ The largest overdrive is the largest drive above 2 dB compression up to which ev
 
 ## Points
 
-The largest collector-base peak is 4.811 V (VSWR 4 at 0 deg, +6 dB), and the hottest junction 163.87 C (xcb11,
-VSWR 4 at 180 deg, +6 dB). 0 of 51 points exceed 5.1 V and 37 exceed 125 C.
+The largest collector-base peak is 4.769 V (VSWR 4 at 0 deg, +6 dB), and the hottest junction 159.37 C (xcb11,
+VSWR 4 at 180 deg, +6 dB). 0 of 51 points exceed 5.1 V and 27 exceed 125 C.
 
-The summed base current of the CB cells flows out of the bases into VB2 at 33 of 51 points, at most 1906.2 uA
+The summed base current of the CB cells flows out of the bases into VB2 at 30 of 51 points, at most 1609.5 uA
 (VSWR 4 at 270 deg, +6 dB).
 
 `fast_hot_points.csv` lists every point with its load, the collector-base peak, the hottest junction and its
@@ -60,14 +60,14 @@ mismatched point from the point before it at the same drive and phase, with the 
 `make ruggedness` runs `signoff sim records/thermal.toml ruggedness --corner fast_hot` after `make thermal`,
 and the bench refuses a compression run made on another netlist. It simulated 51 points (3 into 50 Ohm, then
 VSWR 1.5, 2, 3, 4 at the phases 0, 90, 180, 270 deg and +0, +3 and +6 dB), at most two ngspice processes at
-once, in 50.7 CPU minutes and 41.0 minutes of wall time.
+once, in 60.5 CPU minutes and 40.1 minutes of wall time.
 
-Before the mismatched points, the points into 50 Ohm gave the estimate of the whole: 60 CPU s a point, about
-96 CPU minutes for the 96 mismatched points asked for.
+Before the mismatched points, the points into 50 Ohm gave the estimate of the whole: 66 CPU s a point, about
+105 CPU minutes for the 96 mismatched points asked for.
 
-The 8 phases were cut to four, because the points into 50 Ohm (60 CPU s each) put the whole at about 96 CPU
-minutes, over the 40 allowed, and four phases at about 48.
+The 8 phases were cut to four, because the points into 50 Ohm (66 CPU s each) put the whole at about 105 CPU
+minutes, over the 40 allowed, and four phases at about 53.
 
 A pass that stops on a too-small timestep is run again with the drive rising over 0.5 ns, and then from the
-settled point into 50 Ohm at the same drive. This happened at 0 of the 51 points, and 0 of their runs were
+settled point into 50 Ohm at the same drive. This happened at 1 of the 51 points, and 1 of their runs were
 repeated.

@@ -10,25 +10,25 @@ W/m/K at 300 K scaled as (300/T)^1.3 and taken at the ambient temperature (117.6
 
 ## At 2 dB compression
 
-The drive is 3.78 dBm available at 60 GHz, where the power testbench's sweep falls 2 dB below its small-signal
-gain of 15.36 dB. At the settled temperatures the gain is 13.41 dB, the output 17.19 dBm and the supply
-current 76.1 mA.
+The drive is 4.43 dBm available at 60 GHz, where the power testbench's sweep falls 2 dB below its small-signal
+gain of 14.68 dB. At the settled temperatures the gain is 12.72 dB, the output 17.15 dBm and the supply
+current 74.1 mA.
 
 | cell | P | self rise | dtemp | junction |
 |---|---|---|---|---|
-| hottest CB, xcb11 | 2.444 mW | 28.02 K | 4.96 K | 117.98 C |
-| hottest CE, xce23 | 1.847 mW | 21.02 K | 4.84 K | 110.87 C |
+| hottest CB, xcb11 | 2.340 mW | 26.67 K | 4.79 K | 116.47 C |
+| hottest CE, xce8 | 1.793 mW | 20.38 K | 4.68 K | 110.05 C |
 
-0 of 30 CB cells lie above the model's 125 C. At idle the hottest CB junction is 117.32 C (xcb8, 2.471 mW), so
-the CB cells run cooler at idle than at 2 dB compression.
+0 of 30 CB cells lie above the model's 125 C. At idle the hottest CB junction is 117.27 C (xcb8, 2.467 mW), so
+the CB cells run hotter at idle than at 2 dB compression.
 
 | budget | value | where | limit |
 |---|---|---|---|
-| CB dissipation, largest | 2.444 mW | xcb11 | about 3 mW |
-| CB heating by the neighbours, largest | 5.10 K | xcb23 | about 6 K |
-| reverse base current of the CB cells, sum | 97.1 uA | all 30 | |
-| reverse base current of one CB cell, largest | 4.40 uA | xcb8 | |
-| pull-down current over the summed reverse base current | 31.3 | 3.04 mA pull-down | at least 3 |
+| CB dissipation, largest | 2.340 mW | xcb11 | about 3 mW |
+| CB heating by the neighbours, largest | 4.93 K | xcb8 | about 6 K |
+| reverse base current of the CB cells, sum | 99.1 uA | all 30 | |
+| reverse base current of one CB cell, largest | 4.30 uA | xcb8 | |
+| pull-down current over the summed reverse base current | 30.8 | 3.05 mA pull-down | at least 3 |
 
 A reverse base current is the current out of a CB base, averaged over the window, and a negative value flows
 in. The pull-down current is what the follower's emitters and the CB bases push into VB2. `fast_hot_p2db.csv`
@@ -37,8 +37,8 @@ heating rise, `dtemp` and junction temperature, and the amplifier's other npn13G
 
 ## Supply overhead at OP1dB
 
-At OP1dB (16.29 dBm out, 1.93 dBm available) the supply draws 66.0 mA, of which the CB collectors carry 60.1
-mA. The overhead is 8.9 % of the supply: the follower's collectors take 4.0 %, and the divider and the CE bias
+At OP1dB (16.32 dBm out, 2.64 dBm available) the supply draws 65.4 mA, of which the CB collectors carry 59.5
+mA. The overhead is 9.0 % of the supply: the follower's collectors take 4.1 %, and the divider and the CE bias
 4.9 %. These come from the sweep, whose 1.5 ns steps leave the temperatures short of settled.
 
 ## Settling
@@ -55,13 +55,13 @@ last pass.
 
 | pass | held | largest dtemp | change | gain | CPU |
 |---|---|---|---|---|---|
-| 0 | no, from idle | 0.000 K |  | 13.36 dB | 46 s |
-| 1 | yes | 5.222 K | 1.157 K | 13.41 dB | 50 s |
-| 2 | yes | 5.403 K | 0.147 K | 13.41 dB | 45 s |
-| 3 | yes | 5.418 K | 0.021 K | 13.41 dB | 44 s |
+| 0 | no, from idle | 0.000 K |  | 12.69 dB | 52 s |
+| 1 | yes | 5.062 K | 1.025 K | 12.72 dB | 62 s |
+| 2 | yes | 5.221 K | 0.125 K | 12.72 dB | 59 s |
+| 3 | yes | 5.234 K | 0.016 K | 12.72 dB | 69 s |
 
-A dwell of 45 ns from idle at the same drive and `dtemp` ends, over its last 2 ns, within 0.203 K of the
-settled value of every cell (largest at xce16, 20.617 K against 20.820 K). Because a dwell approaches from
+A dwell of 45 ns from idle at the same drive and `dtemp` ends, over its last 2 ns, within 0.193 K of the
+settled value of every cell (largest at xce1, 19.990 K against 20.183 K). Because a dwell approaches from
 idle, it is still short of settled by a small fraction of the change since idle.
 
 ## Idle
@@ -74,15 +74,15 @@ dtemp) / (1 + s Rth P) for a change that they share. At 85 C, Vt is 30.9 mV.
 
 | cell | P | Ic | self rise Rth P | dtemp | s | open-loop | loop gain | with neighbours |
 |---|---|---|---|---|---|---|---|---|
-| xcb8 | 2.47 mW | 1.148 mA | 28.0 K | 4.27 K | 1.86 %/K | 1.22 %/K | 0.34 | 0.39 |
-| xce8 | 1.09 mW | 1.136 mA | 12.4 K | 4.18 K | 1.50 %/K | 1.26 %/K | 0.16 | 0.21 |
+| xcb8 | 2.47 mW | 1.147 mA | 28.0 K | 4.27 K | 1.86 %/K | 1.22 %/K | 0.34 | 0.39 |
+| xce8 | 1.09 mW | 1.134 mA | 12.3 K | 4.17 K | 1.50 %/K | 1.26 %/K | 0.16 | 0.21 |
 
 The share is the largest and the smallest cell current of a row as a fraction of the row's mean.
 
 | state | CB largest | CB smallest | CE largest | CE smallest | mean CB current | largest dtemp | hottest junction |
 |---|---|---|---|---|---|---|---|
-| idle | 1.008 | 0.981 | 1.006 | 0.987 | 1.139 mA | 4.70 K | 117.3 C |
-| 2 dB compression | 1.019 | 0.973 | 1.003 | 0.994 | 2.339 mA | 5.42 K | 118.0 C |
+| idle | 1.008 | 0.981 | 1.006 | 0.987 | 1.137 mA | 4.69 K | 117.3 C |
+| 2 dB compression | 1.019 | 0.972 | 1.003 | 0.994 | 2.271 mA | 5.23 K | 116.5 C |
 
 ## Run
 
@@ -93,6 +93,6 @@ mismatch. The idle state is a 20 ns transient without RF, averaged over its last
 stop below 0.1 K of change. The 2 dB compression drive comes from the power testbench's sweep (19 steps of 1.5
 ns after 1 ns of idle) with self-heating alone.
 
-The bench took 692 CPU seconds and 12.9 minutes, at most two ngspice processes at once: 675 s for the
-compressed state with its sweep and checks, 11 s for the idle state with its sensitivity runs.
+The bench took 894 CPU seconds and 15.7 minutes, at most two ngspice processes at once: 878 s for the
+compressed state with its sweep and checks, 8 s for the idle state with its sensitivity runs.
 `cpu_seconds.csv` holds the CPU time of the whole `make thermal`.

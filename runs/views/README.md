@@ -2,7 +2,7 @@
 
 # The two views of the core
 
-`make views` runs `bench/core_sparam.py` through `records/views.toml` on the landed core, high range, on the extracted core and in the wired view at every corner, and at slow_hot also in the wired view with each group of `layout/wiring.csv` rows scaled by a millionth. The figures are the core's Y-parameters at 60 GHz with its other ports shorted. The three collector sections are driven together, which is how the output network's feed coils and dc blocks load them at their ports.
+`make views` runs `bench/core_sparam.py` through `records/views.toml` on the landed core, high range, on the extracted core and in the wired view at every corner, and at slow_hot also in the wired view with each group of `layout/wiring.csv` rows scaled by a millionth. The figures are the core's Y-parameters at 60 GHz with its other ports shorted to its own ground (`--core-ground`), without the ground return of `circuit/pa60.sp`, which lies outside the drawn core and is the same in both views. The three collector sections are driven together, which is how the output network's feed coils and dc blocks load them at their ports.
 
 ## Collector in both views
 
@@ -10,11 +10,11 @@ The wired collector's capacitance lies within 5 % of the extracted one's at ever
 
 | corner | extracted C (fF) | wired C (fF) | gap | extracted parallel R (Ohm) | wired parallel R (Ohm) |
 |---|---|---|---|---|---|
-| tt | 179.5 | 180.7 | +0.7 % | 1371 | 1066 |
-| slow_hot | 189.4 | 192.1 | +1.4 % | 912 | 975 |
-| slow_cold | 187.2 | 189.0 | +1.0 % | 1221 | 1112 |
-| fast_hot | 171.9 | 172.8 | +0.5 % | 1072 | 790 |
-| fast_cold | 170.5 | 170.9 | +0.2 % | 1618 | 873 |
+| tt | 179.5 | 180.7 | +0.7 % | 1372 | 1067 |
+| slow_hot | 189.4 | 192.1 | +1.4 % | 912 | 976 |
+| slow_cold | 187.2 | 189.0 | +1.0 % | 1222 | 1113 |
+| fast_hot | 171.9 | 172.8 | +0.5 % | 1073 | 791 |
+| fast_cold | 170.5 | 170.9 | +0.2 % | 1620 | 874 |
 
 ## Wiring groups taken out at slow_hot
 
@@ -22,9 +22,9 @@ Each run gives the collector's self-admittance as a capacitance with a parallel 
 
 | run | what | collector C (fF) | collector parallel R (Ohm) | coil resonating it (pH) | collector current per base volt (mS) | both base rows (mS) | sections alone (fF) |
 |---|---|---|---|---|---|---|---|
-| views_collector | wired view, R and L of riser, strap rows scaled by 1e-6 | 187.5 | 1520 | 37.5 | 453 | 90.9 +227.0j | 71.0 / 70.1 / 67.0 |
-| views_collector_l | wired view, L of riser, strap rows scaled by 1e-6 | 187.5 | 1035 | 37.5 | 453 | 91.0 +227.1j | 70.9 / 70.0 / 66.9 |
-| views_collector_r | wired view, R of riser, strap rows scaled by 1e-6 | 192.1 | 1428 | 36.6 | 465 | 90.7 +227.0j | 72.9 / 72.0 / 68.8 |
+| views_collector | wired view, R and L of riser, strap rows scaled by 1e-6 | 187.5 | 1522 | 37.5 | 453 | 90.9 +227.0j | 71.0 / 70.1 / 67.0 |
+| views_collector_l | wired view, L of riser, strap rows scaled by 1e-6 | 187.5 | 1036 | 37.5 | 453 | 91.0 +227.1j | 70.9 / 70.0 / 66.9 |
+| views_collector_r | wired view, R of riser, strap rows scaled by 1e-6 | 192.1 | 1430 | 36.6 | 465 | 90.7 +227.0j | 72.9 / 72.0 / 68.8 |
 | views_base | wired view, R and L of neck, base_bus, drop rows scaled by 1e-6 | 191.8 | 575 | 36.7 | 349 | 47.5 +180.0j | 72.8 / 71.9 / 68.6 |
-| views_vb2 | wired view, R and L of unit, vb2_bus, feed, follower, pulldown rows scaled by 1e-6 | 192.0 | 1025 | 36.6 | 465 | 90.9 +227.0j | 72.9 / 69.5 / 68.8 |
+| views_vb2 | wired view, R and L of unit, vb2_bus, feed, follower, pulldown rows scaled by 1e-6 | 192.0 | 1026 | 36.6 | 465 | 90.9 +227.0j | 72.9 / 69.5 / 68.8 |
 | views_ground | wired view, R and L of emitter, ground, tie rows scaled by 1e-6 | 195.3 | 1076 | 36.0 | 499 | 93.1 +237.9j | 73.1 / 72.4 / 69.0 |
