@@ -36,11 +36,11 @@ STARTS = (-12.0, -2.0, 8.0)
 # A transient is causal, so a sweep cut short holds the same steps, to the last printed digit, as the
 # first steps of the full sweep from the same start (compared at tt on the extracted core, with 1.5 ns
 # and with 1 ns steps). Where a run needs only its 1 dB point, the first sweep from each start therefore
-# stops at the drive by which that point is passed at every corner: +4 dBm in both views (passed by
+# stops at the drive by which that point is passed at every corner, +4 dBm in both views (passed by
 # +3 dBm on the extracted core and by +4 dBm in the wired view, both at fast_hot, the latest). The full
 # sweep follows only where the short one falls short. The low range and the runs with a dwell (2 dB)
 # sweep in full.
-REACH_DBM = {"wired": 4.0, "extracted": 4.0}
+REACH_DBM = 4.0
 
 
 # a time on the femtosecond grid, so that the last window's end and the transient's stop are one float
@@ -248,7 +248,7 @@ def main(mode, wired=False):
     # Only the high range on the extracted core at the VB2 shift row's condition dwells, at its
     # 2 dB point; every other run needs its 1 dB point alone.
     dwells = mode == "high" and not wired and shift_condition()
-    reach = None if mode == "low" or dwells else REACH_DBM["wired" if wired else "extracted"]
+    reach = None if mode == "low" or dwells else REACH_DBM
     steps = reaching(lambda start, count: sweep(folder, level, start, vdd, view, count), reach, 2.0 if dwells else 1.0)
     gain = power.gain_ss_db(steps)
     op1 = power.compression(steps, 1.0)

@@ -8,7 +8,7 @@ rpad pad_q gnd 2.136
 
 * damping at the pad, series resonant at 120 GHz
 * The ports' own current crosses the core's ground return, which couples the output to the input above
-* 100 GHz, where both ports are nearly lossless. The branch is 24 Ohm at 120 GHz and 110 Ohm at 60 GHz.
+* 100 GHz, where both ports are nearly lossless. The branch is 24 Ohm at 120 GHz and 116 Ohm at 60 GHz.
 lstab rfin stab_q 100p
 rstab stab_q stab_r 3.770
 xrstab stab_r stab_c gnd rppd w=10e-6 l=0.5e-6    ; 20 Ohm

@@ -30,11 +30,10 @@ def test_full_sweep_where_no_reach_or_none_shorter(bench):
     assert bench.lengths(8.0, 0.0) == (bench.STEPS,)
 
 
-# every reach lies inside the full sweep from the first start, so a short sweep is a prefix of it
-def test_reaches_lie_inside_the_full_sweep(bench):
+# the reach lies inside the full sweep from the first start, so a short sweep is a prefix of it
+def test_reach_lies_inside_the_full_sweep(bench):
     first, last = bench.STARTS[0], bench.STARTS[0] + bench.STEPS - 1
-    for reach in bench.REACH_DBM.values():
-        assert first < reach < last
+    assert first < bench.REACH_DBM < last
 
 
 # a made-up amplifier that loses 1 dB per dB of drive above knee_dbm, swept as the testbench sweeps
